@@ -1,0 +1,121 @@
+// ----------------------------------------------------------------------------
+// fessa_ctrl.sv  latched control for the fessa macro
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module fessa_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cs,
+    input  logic       we,
+    input  logic [4:0] a,
+    input  logic [7:0] d,
+    input  logic       wl_pulse,
+    input  logic       sae_pulse,
+    output logic [3:0] row,
+    output logic       col,
+    output logic       col_n,
+    output logic [7:0] wdata,
+    output logic       wl_en,
+    output logic       wd_en,
+    output logic       amp_en,
+    output logic       sa_en
+);
+
+    // ========================================================================
+    // Input latches
+    // ========================================================================
+
+    logic       cs_latched;
+    logic       we_latched;
+    logic [4:0] address;
+    logic [7:0] data;
+    logic       sensed;
+
+    // Command and address
+    always_latch begin
+        if (!rst_n) begin
+            cs_latched = 1'b0;
+            we_latched = 1'b0;
+            address    = '0;
+        end else if (!clk) begin
+            cs_latched = cs;
+            we_latched = we;
+            address    = a;
+        end
+    end
+
+    // The data latches open on the raw we input, so reads leave wdata and
+    // its load still. we must therefore meet setup and hold at the clk rise.
+    always_latch begin
+        if (!rst_n)
+            data = '0;
+        else if (!clk && we)
+            data = d;
+    end
+
+    // Read sense flag. D is rst_n, which is high in this branch, because
+    // Yosys folds a constant D into a latch without reset and a D of
+    // sae_pulse would race the closing gate.
+    always_latch begin
+        if (!(clk && rst_n))
+            sensed = 1'b0;
+        else if (sae_pulse)
+            sensed = rst_n;
+    end
+
+    // ========================================================================
+    // Phase gating
+    // ========================================================================
+
+    logic write;
+    logic read;
+    logic wl_enable;
+    logic wd_enable;
+    logic amp_enable;
+    logic sa_enable;
+
+    assign write = cs_latched & we_latched;
+    assign read  = cs_latched & ~we_latched;
+
+    // On reads the wordline closes at sense enable and stays closed, to save
+    // bitline swing. rst_n gates every enable directly, so a reset in the
+    // middle of an access cannot send a runt pulse to row 0.
+    assign wl_enable  = rst_n & wl_pulse & (write | read & ~sae_pulse & ~sensed);
+    assign wd_enable  = rst_n & write & wl_pulse;
+    assign amp_enable = rst_n & read & wl_pulse;
+    assign sa_enable  = rst_n & read & sae_pulse;
+
+    // ========================================================================
+    // Outputs
+    // ========================================================================
+
+    assign row   = address[4:1];
+    assign wdata = data;
+
+    // amp_en and sa_en get the same buffer, so that amp_en cannot fall
+    // ahead of sa_en at the end of a read.
+    fessa_drive col_driver    (.A(address[0]),  .X(col));
+    fessa_drive col_n_driver  (.A(~address[0]), .X(col_n));
+    fessa_drive wl_en_driver  (.A(wl_enable),   .X(wl_en));
+    fessa_drive wd_en_driver  (.A(wd_enable),   .X(wd_en));
+    fessa_drive amp_en_driver (.A(amp_enable),  .X(amp_en));
+    fessa_drive sa_en_driver  (.A(sa_enable),   .X(sa_en));
+
+endmodule
+
+// ============================================================================
+// Output buffer
+// ============================================================================
+
+// Synthesis replaces each instance by a kit buffer chosen for its load.
+
+module fessa_drive (
+    input  logic A,
+    output logic X
+);
+
+    assign X = A;
+
+endmodule
