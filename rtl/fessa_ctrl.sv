@@ -94,8 +94,8 @@ module fessa_ctrl (
     assign row   = address[4:1];
     assign wdata = data;
 
-    // amp_en and sa_en get the same buffer, so that amp_en cannot fall
-    // ahead of sa_en at the end of a read.
+    // amp_en ends with wl_pulse, which the timing chain ends after
+    // sae_pulse, so the tail is cut only once the output latch is closed.
     fessa_drive col_driver    (.A(address[0]),  .X(col));
     fessa_drive col_n_driver  (.A(~address[0]), .X(col_n));
     fessa_drive wl_en_driver  (.A(wl_enable),   .X(wl_en));

@@ -39,8 +39,8 @@ opt_clean -purge
 # Kit mapping
 # ============================================================================
 
-# The low-power isolation cells have no reset and a different well, so keep
-# them out of both mappers
+# Keep the low-power isolation cells out of both mappers. Otherwise
+# dfflibmap takes an isolation latch and builds the reset from gates.
 dfflibmap -liberty $liberty -dont_use *lpflow*
 abc       -liberty $liberty -dont_use *lpflow*
 opt_clean -purge
@@ -55,11 +55,12 @@ chtype -set sky130_fd_sc_hd__buf_8  fessa_ctrl/wd_en_driver fessa_ctrl/amp_en_dr
 chtype -set sky130_fd_sc_hd__buf_4  fessa_ctrl/wl_en_driver
 
 hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
-hierarchy -top fessa_ctrl
+delete {=fessa_drive}
 opt_clean -purge
 
-select -assert-none fessa_ctrl/t:fessa_drive
-select -assert-none fessa_ctrl/t:$*
+# Nothing left unmapped
+select -assert-none {fessa_ctrl/t:fessa_drive}
+select -assert-none {fessa_ctrl/t:$*}
 
 # ============================================================================
 # Reports and netlists
