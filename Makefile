@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 PYTHON  ?= python3
+export PDK_ROOT ?= /opt/pdk
 SIGNOFF ?= signoff
 CONFIG  := signoff/fessa.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

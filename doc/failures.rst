@@ -49,19 +49,72 @@ blocks are in the order of the signal path.
    energy budget because the 45 fF wordline alone takes 0.15 pJ. The read
    energy row carries the total.
 
-4. Benches
+4. Sense amplifier
+==================
+
+4.1 Bias kicked by the tail enable
+   With the enable switch under the tail, each amp_en edge pulled vbias
+   down by 120 mV through the tail's gate overlap. The enables now sit in
+   the tail drains, and vbias carries a 1 pF MIM capacitor in the bias
+   block.
+
+4.2 Floating first stage restarts late
+   With every tail unit switched, the first stage drifted while off and
+   took over 2 ns to come back at ss. One tail unit now stays on, which
+   holds the stage near its read level at the cost of standing current.
+
+4.3 Mirror settles slowly
+   A mirror of 6 um2 a side settled in about 1.2 ns. The mirror was
+   halved and the bias current doubled.
+
+4.4 Pull-down on the latch input
+   An always-on NMOS on latch_in, meant to hold it low between reads,
+   fought the second stage and shifted the decision. It was removed.
+
+4.5 Low-power second stage reads only zeros
+   A second attempt cut the standing current with an NMOS pair second
+   stage against the mirror node, a 0.39 uA keeper and dummy loads. It
+   read only zeros at every corner. The keeper held the idle point 0.2 V
+   from the read level and slewed too slowly, the first stage at 6 uA
+   could not charge its 35 to 40 fF nodes in time, and the second stage
+   preset kicked the first stage. The first cut was kept.
+
+4.6 Mirror overdrive off its window
+   A resistor bias cannot hold Vov34 of the lvt mirror within 0.2 to
+   0.3 V, because its transconductance falls by 2.7 times from cold to
+   hot. Vov34 is 0.42 V at tt and 0.55 V at ff. The saturation margin is
+   still positive at every corner.
+
+5. Benches
 ==========
 
-4.1 Banner taken as the title
+5.1 Banner taken as the title
    ngspice reads the first line of a deck as its title, so a deck that
    opened with its banner lost the rule and parsed the next line as a
    device. Every deck now opens with a title line.
 
-4.2 Glitch window on slow edges
+5.2 Glitch window on slow edges
    The timing bench first read the slow tail of the pre_n edges as an
    89 mV glitch. Its window now starts 0.5 ns after each edge.
 
-4.3 Control-block syntax
+5.3 Control-block syntax
    Inside ``.control``, ngspice takes ``>`` in a ``let`` as an output
    redirect and its ``min`` takes two arguments. The benches use ``lt``
    and nested ``min``.
+
+6. Offset tool
+==============
+
+6.1 Last sweep point lost
+   The fine sweep stopped at its end value, which rounding sometimes
+   dropped. It now stops half a step past the end.
+
+6.2 Offset of the stand-in comparator
+   The first stand-in comparator in the tests had its own offset of a few
+   millivolts. Three cascaded pairs now make it small against 0.2 mV.
+
+6.3 Sign-off header outside sign-off
+   A sign-off header used outside a sign-off run failed to load the kit's
+   models unless SPICE_USERINIT_DIR named the folder of the kit's ngspice
+   settings. The tests write a stand-in header that loads the kit library
+   at the typical corner directly.
