@@ -3,9 +3,10 @@
 # ----------------------------------------------------------------------------
 
 PYTHON  ?= python3
-export PDK_ROOT ?= /opt/pdk
 SIGNOFF ?= signoff
+VENV    := build/venv
 CONFIG  := signoff/fessa.toml
+export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists benches tests pattern signoff check check-generated clean
@@ -32,8 +33,12 @@ check-generated: netlists benches
 # Tests and runs
 # ============================================================================
 
-tests: all
-	$(PYTHON) -m pytest -q tests
+$(VENV)/bin/pytest:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check pytest
+
+tests: all $(VENV)/bin/pytest
+	$(VENV)/bin/python -m pytest -q tests
 
 pattern: all
 	$(SIGNOFF) sim $(CONFIG) pattern --corner tt

@@ -30,7 +30,12 @@ XM6A tail amp_en tail_drain vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as
 XM6B tail amp_en tail_drain vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit of XM6A
 
 * preset
-XM7 mirror amp_en stage1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ equalize while off, minimum for little kickback
+* A transmission gate, because the balance point sits near 0.5 V at sf and
+* near 0.9 V at ss, where a lone regular PMOS does not conduct at all.
+XM7A mirror amp_en   stage1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ high balance point at ff and fs
+XM7B mirror amp_en_n stage1 vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ low balance point at sf and ss
+XM7C amp_en_n amp_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM7D amp_en_n amp_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * second stage
 XM8A latch_in stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.50 l=1.00 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ copy of one mirror side

@@ -85,6 +85,14 @@ blocks are in the order of the signal path.
    hot. Vov34 is 0.42 V at tt and 0.55 V at ff. The saturation margin is
    still positive at every corner.
 
+4.7 Preset off at the cold corners
+   The first preset was one regular PMOS between mirror and stage1. At ss
+   and sf the balance point sits at 0.5 to 0.9 V, below that PMOS's
+   threshold, so stage1 kept the last decision and the next read of the
+   opposite data resolved after sa_en fell (pattern 248 of 320 at ss). The
+   preset is now a transmission gate of an lvt PMOS and an NMOS, which
+   equalizes stage1 to within 1 mV of the mirror at all five corners.
+
 5. Benches
 ==========
 
