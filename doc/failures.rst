@@ -40,6 +40,14 @@ blocks are in the order of the signal path.
    MIM units of 1.5 um moved the sense time by 80 ps each. Units of 1.2 um
    give 53 ps at tt, which is the tuning step.
 
+2.4 Sense pulse too short at ff
+   The sense pulse of 0.31 ns at ff closed the output latch only 0.1 ns
+   after latch_in crossed on a zero read, so the latch kept the old data
+   (``signoff run``, pattern 176 of 320 and read_access 31 ns at ff). The
+   stage that sets the pulse width now has a 2.3 um channel in place of
+   1.3 um, which gives 0.64 ns at ff and 0.85 ns at tt in the timing bench.
+   The tail runs longer with it, which costs energy.
+
 3. Row decoder
 ==============
 
@@ -92,6 +100,41 @@ blocks are in the order of the signal path.
    opposite data resolved after sa_en fell (pattern 248 of 320 at ss). The
    preset is now a transmission gate of an lvt PMOS and an NMOS, which
    equalizes stage1 to within 1 mV of the mirror at all five corners.
+
+4.8 Read energy above the limit
+   The read bench at tt gives 5.16 pJ for an ordinary read against the
+   3.0 pJ of the specification (``signoff sim signoff/fessa.toml read
+   --corner tt``), 4.52 pJ from vdd and 0.64 pJ from vpre. A copy of that
+   deck with a zero-volt source in the vdd pin of each block split the vdd
+   part as given below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Energy (pJ)
+        - Plan (pJ)
+      * - eight slices, amplifiers, latches and output drivers
+        - 1.96
+        - 0.65
+      * - control logic and its output buffers
+        - 1.44
+        - 0.45
+      * - timing chain and pre_n driver
+        - 0.61
+        - 0.85
+      * - row decoder
+        - 0.40
+        - 0.30
+      * - bias
+        - 0.10
+        - in the amplifiers
+
+   The tail unit that never switches off takes about 0.6 pJ of the slice
+   part, from its 4.4 uA at tt over the 10 ns cycle in eight slices. The
+   control logic's part was not split further. The low-power second stage of 4.5 was the second
+   attempt at the row and failed in function. The row stays open with its
+   best figure until a third attempt is recorded.
 
 5. Benches
 ==========
