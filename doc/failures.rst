@@ -102,9 +102,10 @@ blocks are in the order of the signal path.
    equalizes stage1 to within 1 mV of the mirror at all five corners.
 
 4.8 Read energy above the limit
-   The read bench at tt gives 5.16 pJ for an ordinary read against the
+   The read bench at tt gave 5.16 pJ for an ordinary read against the
    3.0 pJ of the specification (``signoff sim signoff/fessa.toml read
-   --corner tt``), 4.52 pJ from vdd and 0.64 pJ from vpre. A copy of that
+   --corner tt``), 4.52 pJ from vdd and 0.64 pJ from vpre, before the
+   sense pulse was widened (2.4), and 5.31 pJ after. A copy of that
    deck with a zero-volt source in the vdd pin of each block split the vdd
    part as given below.
 
@@ -134,7 +135,15 @@ blocks are in the order of the signal path.
    part, from its 4.4 uA at tt over the 10 ns cycle in eight slices. The
    control logic's part was not split further. The low-power second stage of 4.5 was the second
    attempt at the row and failed in function. The row stays open with its
-   best figure until a third attempt is recorded.
+   best figure.
+
+4.9 Amplifier without a standing tail unit
+   With the transmission-gate preset holding stage1 at the mirror, the
+   standing tail unit was removed to save its 4.9 uA a slice. In a
+   stand-alone amplifier bench with a 0.7 ns sense pulse 0.4 ns after
+   amp_en, the zero decision moved about 0.4 ns later and missed the
+   sense pulse at tt, ss, ff and fs. The unit was kept. This is the third
+   trial against the read energy row.
 
 5. Benches
 ==========
