@@ -97,6 +97,11 @@ limit was eased by any fix.
        vdd.
      - later, with a power-up deck
 
+The read bench prints the latch input crossing as a step after sa_en. A
+negative step means that the amplifier had resolved before sa_en rose,
+which is the normal case for data that the idle latch input already
+favours.
+
 2. Second reading of the plan
 =============================
 

@@ -44,5 +44,7 @@ The results are given in the table below. Both runs read 320 correct bits.
      - 6.7
      - 860.0
 
-A whole sign-off runs the pattern bench at the five corners side by side,
-so the longest single run, about 14.5 minutes, sets the wall time of CI.
+A whole sign-off runs the pattern bench at the five corners side by side
+with the other benches on the eight cores. In one ``signoff run
+signoff/fessa.toml`` its specification check took 1654 s, and the pattern
+run at sf, the last to finish, set that time.
