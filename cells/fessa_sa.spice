@@ -1,10 +1,10 @@
 * ----------------------------------------------------------------------------
 * fessa_sa.spice  mirror-loaded sense amplifier with output latch
 * ----------------------------------------------------------------------------
-* One tail unit is never switched off. It keeps the mirror within about
-* 0.1 V of its operating point between reads, because a 6 um2 mirror at these
-* currents settles in about 1 ns and cannot restart from the rail before
-* sa_en. The enables sit in the drains so that vbias is not kicked.
+* One tail unit is never switched off. It keeps the mirror near its operating
+* point between reads, because without it the zero decision comes about
+* 0.4 ns later and misses the sense pulse. The enables sit in the drains so
+* that vbias is not kicked.
 
 .subckt fessa_sa dl dlb amp_en sa_en rst_n vbias q vdd vss
 
