@@ -7,7 +7,12 @@ fessa design failures
 =====================
 
 Each entry gives a failure met while designing, its cause and its fix. The
-blocks are in the order of the signal path.
+blocks are in the order of the signal path. Every figure here comes from
+an ngspice run on schematic netlists, and each entry names its bench.
+Figures of a block's own bench (timing, rowdec, headroom) are from
+``signoff sim signoff/fessa.toml BENCH --corner C``. Figures of the
+amplifier before it was placed in the macro are from a stand-alone
+amplifier deck with its bias, outside the committed benches.
 
 1. Control logic
 ================
@@ -29,7 +34,7 @@ blocks are in the order of the signal path.
 2.1 Precharge released late
    pre_n rose 0.22 ns after clk in the first cut, because a 3 um NAND
    pull-up from a 1 um clock inverter is too weak for 80 fF. An 8 um
-   pull-up and a 2.5 um by 5 um clock inverter bring it to 0.116 ns at tt.
+   pull-up and a 2.5 um by 5 um clock inverter bring it to 0.116 ns at tt in the timing bench.
 
 2.2 Sense pulse behind its tap
    sae_pulse rose 0.2 ns after its tap through a minimum inverter and a
@@ -38,7 +43,7 @@ blocks are in the order of the signal path.
 
 2.3 Tuning step too coarse
    MIM units of 1.5 um moved the sense time by 80 ps each. Units of 1.2 um
-   give 53 ps at tt, which is the tuning step.
+   give 53 ps at tt in the timing bench, which is the tuning step.
 
 2.4 Sense pulse too short at ff
    The sense pulse of 0.31 ns at ff closed the output latch only 0.1 ns
@@ -52,8 +57,8 @@ blocks are in the order of the signal path.
 ==============
 
 3.1 Predecode energy above budget
-   The draft's predrivers and row gates took 0.48 pJ an access at tt. They
-   were narrowed to 0.43 pJ, which still misses the 0.30 pJ line of the
+   In the rowdec bench at tt, the draft's predrivers and row gates took
+   0.48 pJ an access. They were narrowed to 0.43 pJ, which still misses the 0.30 pJ line of the
    energy budget because the 45 fF wordline alone takes 0.15 pJ. The read
    energy row carries the total.
 
@@ -61,18 +66,19 @@ blocks are in the order of the signal path.
 ==================
 
 4.1 Bias kicked by the tail enable
-   With the enable switch under the tail, each amp_en edge pulled vbias
-   down by 120 mV through the tail's gate overlap. The enables now sit in
+   In the stand-alone amplifier deck, with the enable switch under the
+   tail, each amp_en edge pulled vbias down by 120 mV through the tail's gate overlap. The enables now sit in
    the tail drains, and vbias carries a 1 pF MIM capacitor in the bias
    block.
 
 4.2 Floating first stage restarts late
    With every tail unit switched, the first stage drifted while off and
-   took over 2 ns to come back at ss. One tail unit now stays on, which
+   took over 2 ns to come back at ss in the stand-alone amplifier deck. One tail unit now stays on, which
    holds the stage near its read level at the cost of standing current.
 
 4.3 Mirror settles slowly
-   A mirror of 6 um2 a side settled in about 1.2 ns. The mirror was
+   In the stand-alone amplifier deck, a mirror of 6 um2 a side settled in
+   about 1.2 ns. The mirror was
    halved and the bias current doubled.
 
 4.4 Pull-down on the latch input
@@ -90,16 +96,18 @@ blocks are in the order of the signal path.
 4.6 Mirror overdrive off its window
    A resistor bias cannot hold Vov34 of the lvt mirror within 0.2 to
    0.3 V, because its transconductance falls by 2.7 times from cold to
-   hot. Vov34 is 0.42 V at tt and 0.55 V at ff. The saturation margin is
-   still positive at every corner.
+   hot. At the headroom deck's operating point Vov34 is 0.42 V at tt and
+   0.55 V at ff. The saturation margin is still positive at every corner.
 
 4.7 Preset off at the cold corners
    The first preset was one regular PMOS between mirror and stage1. At ss
    and sf the balance point sits at 0.5 to 0.9 V, below that PMOS's
    threshold, so stage1 kept the last decision and the next read of the
-   opposite data resolved after sa_en fell (pattern 248 of 320 at ss). The
-   preset is now a transmission gate of an lvt PMOS and an NMOS, which
-   equalizes stage1 to within 1 mV of the mirror at all five corners.
+   opposite data resolved after sa_en fell (pattern bench, 248 of 320 at
+   ss). The preset is now a transmission gate of an lvt PMOS and an NMOS,
+   which equalizes stage1 to within 1 mV of the mirror at all five corners
+   in the stand-alone amplifier deck, and the pattern bench reads 320 of
+   320 at ss.
 
 4.8 Read energy above the limit
    The read bench at tt gave 5.16 pJ for an ordinary read against the
