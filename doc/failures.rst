@@ -73,8 +73,9 @@ amplifier deck with its bias, outside the committed benches.
 
 4.2 Floating first stage restarts late
    With every tail unit switched, the first stage drifted while off and
-   took over 2 ns to come back at ss in the stand-alone amplifier deck. One tail unit now stays on, which
-   holds the stage near its read level at the cost of standing current.
+   took over 2 ns to come back at ss in the stand-alone amplifier deck.
+   One tail unit now stays on, which holds the stage near its read level
+   at the cost of standing current.
 
 4.3 Mirror settles slowly
    In the stand-alone amplifier deck, a mirror of 6 um2 a side settled in
@@ -148,7 +149,7 @@ amplifier deck with its bias, outside the committed benches.
 4.9 Amplifier without a standing tail unit
    With the transmission-gate preset holding stage1 at the mirror, the
    standing tail unit was removed to save its 4.9 uA a slice. In a
-   stand-alone amplifier bench with a 0.7 ns sense pulse 0.4 ns after
+   stand-alone amplifier deck with a 0.7 ns sense pulse 0.4 ns after
    amp_en, the zero decision moved about 0.4 ns later and missed the
    sense pulse at tt, ss, ff and fs. The unit was kept. This is the third
    trial against the read energy row.
