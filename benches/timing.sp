@@ -28,10 +28,12 @@ Cclk        clk    0 10f  $ wire estimate
 * Chain and loads
 * ============================================================================
 
-Xdut clk wl_pulse sae_pulse pre_n vdd 0 fessa_timing
+Xdut clk wl_pulse split_tap sae_pulse amp_end pre_n vdd 0 fessa_timing
 
 Cwl_pulse  wl_pulse  0 15f  $ control gate inputs and wire
 Csae_pulse sae_pulse 0 15f  $ control gate inputs and wire
+Csplit_tap split_tap 0 15f  $ control gate inputs and wire
+Camp_end   amp_end   0 15f  $ control gate inputs and wire
 Cpre_n     pre_n     0 80f  $ 48 precharge gates and wire
 
 * ============================================================================
@@ -39,7 +41,7 @@ Cpre_n     pre_n     0 80f  $ 48 precharge gates and wire
 * ============================================================================
 
 .control
-save v(clk) v(wl_pulse) v(sae_pulse) v(pre_n) v(vdd) i(Vdd)
+save v(clk) v(wl_pulse) v(split_tap) v(sae_pulse) v(amp_end) v(pre_n) v(vdd) i(Vdd)
 tran 5p 40n
 
 let supply = v(vdd)[0]
@@ -56,6 +58,8 @@ let t_sae_r = -1
 let t_sae_f = -1
 let t_wl_f  = -1
 let t_pre_f = -1
+let t_split_r = -1
+let t_amp_end_r = -1
 meas tran t_clk   when v(clk)=$&half       rise=1 td=$&start
 meas tran t_clk_f when v(clk)=$&half       fall=1 td=$&start
 meas tran t_pre_r when v(pre_n)=$&half     rise=1 td=$&start
@@ -64,9 +68,12 @@ meas tran t_sae_r when v(sae_pulse)=$&half rise=1 td=$&start
 meas tran t_sae_f when v(sae_pulse)=$&half fall=1 td=$&start
 meas tran t_wl_f  when v(wl_pulse)=$&half  fall=1 td=$&start
 meas tran t_pre_f when v(pre_n)=$&half     fall=1 td=$&start
+meas tran t_split_r   when v(split_tap)=$&half rise=1 td=$&start
+meas tran t_amp_end_r when v(amp_end)=$&half   rise=1 td=$&start
 
 let found = min(min(t_clk, t_clk_f), min(t_pre_r, t_pre_f))
 let found = min(found, min(min(t_wl_r, t_wl_f), min(t_sae_r, t_sae_f)))
+let found = min(found, min(t_split_r, t_amp_end_r))
 if found lt 0
   echo timing bench: an edge was not found
   quit 1
@@ -94,8 +101,11 @@ meas tran charge integ i(Vdd) from=$&cycle_start to=$&stop
 
 let pre_n_rise_ns        = 1e9*(t_pre_r - t_clk)
 let wl_pulse_rise_ns     = 1e9*(t_wl_r - t_clk)
+let split_tap_rise_ns    = 1e9*(t_split_r - t_clk)
 let sae_rise_ns          = 1e9*(t_sae_r - t_clk)
 let sae_fall_ns          = 1e9*(t_sae_f - t_clk)
+let amp_end_rise_ns      = 1e9*(t_amp_end_r - t_clk)
+let sae_to_amp_end_ns    = 1e9*(t_amp_end_r - t_sae_f)
 let wl_pulse_fall_ns     = 1e9*(t_wl_f - t_clk)
 let pre_n_fall_ns        = 1e9*(t_pre_f - t_clk)
 let clk_fall_ns          = 1e9*(t_clk_f - t_clk)
@@ -106,8 +116,8 @@ let pre_n_to_wl_pulse_ns = 1e9*(t_wl_r - t_pre_r)
 let sae_width_ns         = 1e9*(t_sae_f - t_sae_r)
 let energy_pj            = -1e12*supply*charge
 
-* The bench loads take 110 fF of CV2, which is not the chain's own.
-let chain_energy_pj = energy_pj - 1e12*110e-15*supply*supply
+* The bench loads take 140 fF of CV2, which is not the chain's own.
+let chain_energy_pj = energy_pj - 1e12*140e-15*supply*supply
 
 let glitch = max(wl_early, wl_late)
 let glitch = max(glitch, max(sae_early, sae_late))
@@ -116,8 +126,11 @@ let glitch_mv = 1e3*glitch
 
 echo pre_n_rise_ns = $&pre_n_rise_ns
 echo wl_pulse_rise_ns = $&wl_pulse_rise_ns
+echo split_tap_rise_ns = $&split_tap_rise_ns
 echo sae_rise_ns = $&sae_rise_ns
 echo sae_fall_ns = $&sae_fall_ns
+echo amp_end_rise_ns = $&amp_end_rise_ns
+echo sae_to_amp_end_ns = $&sae_to_amp_end_ns
 echo wl_pulse_fall_ns = $&wl_pulse_fall_ns
 echo pre_n_fall_ns = $&pre_n_fall_ns
 echo clk_fall_ns = $&clk_fall_ns

@@ -8,15 +8,15 @@
 .subckt fessa_colmux bl0 blb0 bl1 blb1 col col_n dl dlb vpre vss
 
 * column 0
-XM1 dl  col   bl0  vpre sky130_fd_pr__pfet_01v8_lvt w=2.00 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ read path, about 5 kohm at tt, 60 fF budget on col
-XM2 dlb col   blb0 vpre sky130_fd_pr__pfet_01v8_lvt w=2.00 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches XM1
-XM3 dl  col_n bl0  vss  sky130_fd_pr__nfet_01v8     w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ write zero
-XM4 dlb col_n blb0 vss  sky130_fd_pr__nfet_01v8     w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches XM3
+XM1 dl  col   bl0  vpre sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ read path, about 10 kohm at tt, the split is several times the need
+XM2 dlb col   blb0 vpre sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches XM1
+XM3 dl  col_n bl0  vss  sky130_fd_pr__nfet_01v8     w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.94 ps=1.94  $ write zero
+XM4 dlb col_n blb0 vss  sky130_fd_pr__nfet_01v8     w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.94 ps=1.94  $ matches XM3
 
 * column 1
-XM5 dl  col_n bl1  vpre sky130_fd_pr__pfet_01v8_lvt w=2.00 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XM1
-XM6 dlb col_n blb1 vpre sky130_fd_pr__pfet_01v8_lvt w=2.00 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XM1
-XM7 dl  col   bl1  vss  sky130_fd_pr__nfet_01v8     w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XM3
-XM8 dlb col   blb1 vss  sky130_fd_pr__nfet_01v8     w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XM3
+XM5 dl  col_n bl1  vpre sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XM1
+XM6 dlb col_n blb1 vpre sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XM1
+XM7 dl  col   bl1  vss  sky130_fd_pr__nfet_01v8     w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.94 ps=1.94  $ as XM3
+XM8 dlb col   blb1 vss  sky130_fd_pr__nfet_01v8     w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.94 ps=1.94  $ as XM3
 
 .ends fessa_colmux

@@ -1,52 +1,80 @@
 * ----------------------------------------------------------------------------
 * fessa_sa.spice  mirror-loaded sense amplifier with output latch
 * ----------------------------------------------------------------------------
-* One tail unit is never switched off. It keeps the mirror near its operating
-* point between reads, because without it the zero decision comes about
-* 0.4 ns later and misses the sense pulse. The enables sit in the drains so
-* that vbias is not kicked.
+* Nothing runs between reads. The tail, the mirror sources and the second
+* stage are all cut while amp_en is low, and the first-stage nodes are held
+* equal until sa_en rises, so each read starts balanced whatever level the
+* nodes drifted to.
 
 .subckt fessa_sa dl dlb amp_en sa_en rst_n vbias q vdd vss
 
+* ============================================================================
+* First stage
+* ============================================================================
+
 * input pair
-XM1A mirror dl  tail vss sky130_fd_pr__nfet_01v8 w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 um2 a side in two units
+XM1A mirror dl  tail vss sky130_fd_pr__nfet_01v8 w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 um2 a side in two units, low overdrive
 XM1B mirror dl  tail vss sky130_fd_pr__nfet_01v8 w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit of XM1A
 XM2A stage1 dlb tail vss sky130_fd_pr__nfet_01v8 w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit of XM1A
 XM2B stage1 dlb tail vss sky130_fd_pr__nfet_01v8 w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit of XM1A
 
 * mirror load
-XM3A mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.50 l=1.00 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ 3 um2 a side in two units, halved for settling time
-XM3B mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.50 l=1.00 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ unit of XM3A
-XM4A stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.50 l=1.00 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ unit of XM3A
-XM4B stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.50 l=1.00 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ unit of XM3A
+XM3A mirror mirror vamp vdd sky130_fd_pr__pfet_01v8_lvt w=1.50 l=1.00 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ 3 um2 a side, the offset limit sets it
+XM3B mirror mirror vamp vdd sky130_fd_pr__pfet_01v8_lvt w=1.50 l=1.00 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ unit of XM3A
+XM4A stage1 mirror vamp vdd sky130_fd_pr__pfet_01v8_lvt w=1.50 l=1.00 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ unit of XM3A
+XM4B stage1 mirror vamp vdd sky130_fd_pr__pfet_01v8_lvt w=1.50 l=1.00 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ unit of XM3A
+
+* The mirror gates load the mirror node alone, so the two nodes would
+* restart at different rates and leave the stage unbalanced. Three mirror
+* units as capacitors give stage1 the same load.
+XM27A vamp stage1 vamp vdd sky130_fd_pr__pfet_01v8_lvt w=1.50 l=1.00 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ unit of XM3A, gate only
+XM27B vamp stage1 vamp vdd sky130_fd_pr__pfet_01v8_lvt w=1.50 l=1.00 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ unit of XM3A, gate only
+XM27C vamp stage1 vamp vdd sky130_fd_pr__pfet_01v8_lvt w=1.50 l=1.00 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ unit of XM3A, gate only
+
+* mirror source switch
+XM28 vamp amp_en_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ under 50 mV at sf, inside the pair-drain margin
 
 * tail
 XM5A tail_drain vbias vss vss sky130_fd_pr__nfet_01v8 w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of the diode in fessa_bias
 XM5B tail_drain vbias vss vss sky130_fd_pr__nfet_01v8 w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit of XM5A
 XM5C tail_drain vbias vss vss sky130_fd_pr__nfet_01v8 w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit of XM5A
 XM5D tail_drain vbias vss vss sky130_fd_pr__nfet_01v8 w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit of XM5A
-XM5E tail       vbias vss vss sky130_fd_pr__nfet_01v8 w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit of XM5A, always on
-XM6A tail amp_en tail_drain vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enable, a few mV across it
+XM6A tail amp_en tail_drain vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ in the drains, so vbias is not kicked
 XM6B tail amp_en tail_drain vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit of XM6A
 
-* preset
-* A transmission gate, because the balance point sits near 0.5 V at sf and
-* near 0.9 V at ss, where a lone regular PMOS does not conduct at all.
-XM7A mirror amp_en   stage1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.00 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ high balance point at ff and fs
-XM7B mirror amp_en_n stage1 vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ low balance point at sf and ss
+* ============================================================================
+* Enables and equalizers
+* ============================================================================
+
+* enable inverses
 XM7C amp_en_n amp_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XM7D amp_en_n amp_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM11 sa_en_n  sa_en  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM12 sa_en_n  sa_en  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* second stage
-XM8A latch_in stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.50 l=1.00 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ copy of one mirror side
-XM8B latch_in stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.50 l=1.00 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ unit of XM3A
-XM9A stage2_drain vbias vss vss sky130_fd_pr__nfet_01v8 w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two of the four switched tail units
-XM9B stage2_drain vbias vss vss sky130_fd_pr__nfet_01v8 w=2.00 l=1.00 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit of XM5A
-XM10 latch_in amp_en stage2_drain vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit of XM6A
+* The equalizers are closed while sa_en is low, so the first stage restarts
+* from the clock edge with its outputs tied and is released only once the
+* chain says that the split is there. No current flows through them while
+* amp_en is low, because the mirror sources and the tail are both cut.
+XM7A mirror   sa_en   stage1  vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ high nodes at ff and fs
+XM7B mirror   sa_en_n stage1  vss sky130_fd_pr__nfet_01v8     w=1.00 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low nodes at ss and sf
+XM29A latch_in sa_en   balance vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM29B latch_in sa_en_n balance vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* enable inverse
-XM11 sa_en_n sa_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XM12 sa_en_n sa_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ============================================================================
+* Second stage
+* ============================================================================
+* Two matched branches compare stage1 with the mirror node, so the decision
+* point is balance at any level the first stage has reached.
+
+XM8A latch_in stage1  vamp vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.50 ad=0.22 as=0.22 pd=2.08 ps=2.08  $ one mirror unit of current in a quarter of its area
+XM8B balance  mirror  vamp vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.50 ad=0.22 as=0.22 pd=2.08 ps=2.08  $ matches XM8A
+XM9A latch_in balance vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.50 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ small, the balance node must follow within the pulse
+XM9B balance  balance vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.50 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ matches XM9A
+
+* ============================================================================
+* Output latch and driver
+* ============================================================================
 
 * latch input, inverting and open while sa_en is high
 XM13 pass_p latch_in vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

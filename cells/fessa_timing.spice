@@ -5,7 +5,7 @@
 * minimum inverter. Only the rising clk edge is delayed, and the falling
 * edge resets the stages at about 0.2 ns each through their wider PMOS.
 
-.subckt fessa_timing clk wl_pulse sae_pulse pre_n vdd vss
+.subckt fessa_timing clk wl_pulse split_tap sae_pulse amp_end pre_n vdd vss
 
 * ============================================================================
 * Clock inverter
@@ -25,6 +25,12 @@ XC1  ramp1 vss sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00                         
 XM5  tap1  ramp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, restores the edge
 XM6  tap1  ramp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ drives the timed edge
 
+* split tap, delayed from tap1 by a stage of its own
+XM39 ramp_split tap1       vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.00 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long channel, the wordline's open time
+XM40 ramp_split tap1       vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ reset
+XM35 split_tap  ramp_split vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as XM5
+XM36 split_tap  ramp_split vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ 15 fF of control input and wire
+
 * stage 2, sets T2
 * T2 moves by about 50 ps at tt for each 1.2 um unit added to or removed
 * from ramp2 (XC2 to XC5), and T3 and T4 follow it.
@@ -38,18 +44,22 @@ XM9  tap2  ramp2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 XM10 tap2  ramp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as XM6
 
 * stage 3, sets T3 - T2
-XM11 ramp3 tap2  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.30 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long channel, sense pulse of 0.64 ns at ff
+XM11 ramp3 tap2  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long channel, sense pulse of 0.88 ns at ff
 XM12 ramp3 tap2  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ reset
 XC6  ramp3 vss sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00                                       $ as XC1
 XM13 tap3  ramp3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as XM5
 XM14 tap3  ramp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as XM6
 
 * stage 4, sets T4 - T3
-XM15 ramp4 tap3  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.70 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long channel, amp_en margin over sa_en
+XM15 ramp4 tap3  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.50 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long channel, amp_en margin over sa_en
 XM16 ramp4 tap3  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ reset
 XC7  ramp4 vss sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00                                       $ as XC1
 XM17 tap4  ramp4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as XM5
 XM18 tap4  ramp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as XM6
+
+* amplifier end tap, a copy of tap4 that ends amp_en
+XM37 amp_end ramp4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as XM5
+XM38 amp_end ramp4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as XM6
 
 * ============================================================================
 * Pulse gates

@@ -97,10 +97,10 @@ limit was eased by any fix.
        vdd.
      - later, with a power-up deck
 
-The read bench prints the latch input crossing as a step after sa_en. A
-negative step means that the amplifier had resolved before sa_en rose,
-which is the normal case for data that the idle latch input already
-favours.
+The read bench prints the latch crossing as a step after sa_en rises. The
+repaired amplifier is held equalized until sa_en rises, so the step is
+always positive, and the row sense_margin holds the time from that
+crossing to the fall of sa_en.
 
 2. Second reading of the plan
 =============================
@@ -130,3 +130,113 @@ held, and the table gives what was done.
      - The offset of the slice without mismatch is held to the 2 mV of
        the budget.
      - row offset_systematic at every corner
+
+3. Review of the first cut
+==========================
+
+The first cut of the whole macro was run again and read as netlists. The
+table lists each case that those runs showed, with its fix and the bench
+or row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - One tail unit never switches off, so the macro draws 46 uA with
+       the clock low.
+     - high
+     - Every tail unit switches with amp_en, which runs from the clock
+       edge to amp_end. The mirror sources and the second stage are cut
+       with it.
+     - row idle_current at tt from the read bench's stopped clock, and
+       the read bench's first read after reset and read after four idle
+       cycles at every corner
+   * - C2
+     - Read energy is 5.31 pJ against 3.0 pJ.
+     - high
+     - The read wordline closes at split_tap, the mux PMOS are narrowed
+       to 1.00 um, and col, col_n and the enables are driven by buf_2 and
+       buf_4 cells sized for their gate loads.
+     - row read_energy at tt, the larger of the two reads, and the
+       breakdown by ``make energy`` in the energy document; the row is
+       still missed
+   * - C3
+     - The second stage starts from a level that favours a one.
+     - medium
+     - The second stage compares stage1 with the mirror node in two
+       matched branches and starts tied to its own balance node.
+     - row sense_margin from the read bench for every read, both data
+   * - C4
+     - The headroom bench types copies of the precharge and mux PMOS.
+     - medium
+     - The bench instantiates fessa_precharge and fessa_colmux and reads
+       their devices by a constant-current threshold.
+     - rows precharge_overdrive and mux_overdrive, and the planted
+       regular-threshold precharge fault
+   * - C5
+     - Nothing shows a decision from the split that the budget needs.
+     - medium
+     - A transient bench of slice, bias and chain feeds the bitlines
+       through 3 kohm with 54 mV in alternating signs.
+     - row sense_decisions at every corner
+   * - C6
+     - The drawn slice and four faults would push CI past 30 minutes.
+     - medium
+     - Faults aim at the headroom bench and at lvs of the slice, never at
+       the pattern or read bench.
+     - the runtime document, from a clean-clone run
+
+4. Review of the revised read path
+==================================
+
+The revised read path was reviewed before it was built. The table lists
+each case and what covers it in the built design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A preset from a replica makes each mirror conduct into it while
+       the tail is cut.
+     - high
+     - No level is forced. The equalizers only tie stage1 to the mirror
+       node and latch_in to the balance node, and the mirror sources are
+       cut by a switch while amp_en is low, so no current flows.
+     - row idle_current at tt, rows sa_saturation and the headroom
+       bench's switch_drop_mv for the switch's drop at every corner
+   * - D2
+     - The split tap had no path to the wordline.
+     - high
+     - fessa_timing drives split_tap and fessa_ctrl closes the read
+       wordline on it. split_tap stays high until clk falls, after
+       wl_pulse has ended, so no flag is needed.
+     - read bench, wordline_open and bitline_low for each read, and
+       row bitline_split at every corner
+   * - D3
+     - amp_en and sa_en ended on one edge through two gate paths.
+     - medium
+     - amp_en ends at its own amp_end tap.
+     - row order_sa_en_to_amp_en at every corner
+   * - D4
+     - The energy budget left out the read of ones.
+     - high
+     - read_energy is the larger of the read of zeros and the read of
+       ones.
+     - row read_energy at tt
+   * - D5
+     - The layout job joins the pattern runs on the critical path.
+     - medium
+     - Faults aim only at short benches, and each job's time is recorded.
+     - the runtime document, from a clean-clone run

@@ -154,6 +154,61 @@ amplifier deck with its bias, outside the committed benches.
    sense pulse at tt, ss, ff and fs. The unit was kept. This is the third
    trial against the read energy row.
 
+4.10 Tail fully cut, first stage restarting from its drift level
+   With every tail unit switched and the mirror sources at vdd, the first
+   stage drifted to vdd - abs(Vtp) between reads, about 0.35 V above its
+   operating level. The mirror node carries four mirror gates, about 50 fF,
+   and the tail gives it 10 uA, so it took over 1 ns to come down, and the
+   second stage dipped to 0.3 V meanwhile (sense bench at tt, zero
+   decisions after sa_en fell). The mirror sources now sit on a switched
+   node, vamp, so the stage rests below its operating level, where the
+   mirror diodes restart it with a large overdrive.
+
+4.11 First-stage nodes unbalanced after the restart
+   Released together with amp_en, stage1 and the mirror node restarted at
+   different rates, because the mirror gates load the mirror node alone.
+   stage1 was left 70 to 150 mV away from balance, which the 54 mV split
+   took up to 1 ns to undo (sense bench, ones decisions wrong at tt, sf
+   and ff). Two releases delayed inside the slice by a long-channel
+   inverter did not help, because their delay ran from 0.18 ns at ff to
+   1.19 ns at ss. Three mirror units wired as capacitors now load stage1
+   as the mirror gates load the mirror node, and the equalizer is released
+   by sa_en, which the chain times at every corner.
+
+4.12 First stage held at its operating level between reads
+   An attempt equalized the first stage with the tail still running after
+   sa_en fell, to hold the balanced level through the idle time. The pair
+   sees 1.2 V on its gates while idle, so it kept conducting into the tail
+   node and its 45 fF of gate capacitance, and the held level fell to
+   1.2 V - Vtn within a cycle (sense bench at tt). The first stage now
+   simply rests at that level.
+
+4.13 Second stage favouring one value
+   A second stage with a fixed sink from vbias starts from a level that
+   favours a one until the first stage has settled, as in the first cut. A
+   copy of the latch input preset from a self-biased replica was tried and
+   had no time to settle at ff. The second stage is now two matched
+   branches that compare stage1 with the mirror node through an NMOS
+   mirror, and its output is tied to the NMOS diode while sa_en is low, so
+   it starts at balance whatever level the first stage has reached.
+
+4.14 Smaller mirror units, offset too large
+   Mirror units of 0.75 by 0.50 um restarted faster but gave an offset
+   sigma of 7.02 mV at tt and 8.24 mV at sf over 30 samples (offset bench),
+   and units of 1.00 by 0.70 um gave 6.34 mV at sf. The mirror is back at
+   1.50 by 1.00 um units, 5.08 mV at sf.
+
+4.15 Long-channel tail enable loading amp_en
+   Tail enables of 2.00 by 0.50 um, tried against their leakage, put about
+   17 fF a slice on amp_en, about 0.47 pJ a read for the eight slices. They
+   are back at 1.00 by 0.15 um.
+
+4.16 Wordline held closed too early at ss
+   With split_tap taken straight from the first chain tap, wl_en stayed high
+   for too short a time at ss and the far wordline never reached half
+   supply (read bench, split 3 mV at ss). split_tap now has a delay stage of
+   its own after that tap.
+
 5. Benches
 ==========
 

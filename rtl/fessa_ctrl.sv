@@ -12,7 +12,9 @@ module fessa_ctrl (
     input  logic [4:0] a,
     input  logic [7:0] d,
     input  logic       wl_pulse,
+    input  logic       split_tap,
     input  logic       sae_pulse,
+    input  logic       amp_end,
     output logic [3:0] row,
     output logic       col,
     output logic       col_n,
@@ -31,7 +33,6 @@ module fessa_ctrl (
     logic       we_latched;
     logic [4:0] address;
     logic [7:0] data;
-    logic       sensed;
 
     // Command and address
     always_latch begin
@@ -55,16 +56,6 @@ module fessa_ctrl (
             data = d;
     end
 
-    // Read sense flag. D is rst_n, which is high in this branch, because
-    // Yosys folds a constant D into a latch without reset and a D of
-    // sae_pulse would race the closing gate.
-    always_latch begin
-        if (!(clk && rst_n))
-            sensed = 1'b0;
-        else if (sae_pulse)
-            sensed = rst_n;
-    end
-
     // ========================================================================
     // Phase gating
     // ========================================================================
@@ -79,12 +70,14 @@ module fessa_ctrl (
     assign write = cs_latched & we_latched;
     assign read  = cs_latched & ~we_latched;
 
-    // On reads the wordline closes at sense enable and stays closed, to save
-    // bitline swing. rst_n gates every enable directly, so a reset in the
-    // middle of an access cannot send a runt pulse to row 0.
-    assign wl_enable  = rst_n & wl_pulse & (write | read & ~sae_pulse & ~sensed);
+    // On reads the wordline closes at split_tap, once the split has passed
+    // the amplifier's need. split_tap stays high until clk falls, after
+    // wl_pulse has ended, so no flag is needed to hold the wordline closed.
+    // rst_n gates every enable directly, so a reset in the middle of an
+    // access cannot send a runt pulse to row 0.
+    assign wl_enable  = rst_n & wl_pulse & (write | read & ~split_tap);
     assign wd_enable  = rst_n & write & wl_pulse;
-    assign amp_enable = rst_n & read & wl_pulse;
+    assign amp_enable = rst_n & read & clk & ~amp_end;
     assign sa_enable  = rst_n & read & sae_pulse;
 
     // ========================================================================
@@ -94,7 +87,7 @@ module fessa_ctrl (
     assign row   = address[4:1];
     assign wdata = data;
 
-    // amp_en ends with wl_pulse, which the timing chain ends after
+    // amp_en runs from the clock edge to amp_end, a tap of its own after
     // sae_pulse, so the tail is cut only once the output latch is closed.
     fessa_drive col_driver    (.A(address[0]),  .X(col));
     fessa_drive col_n_driver  (.A(~address[0]), .X(col_n));

@@ -45,14 +45,15 @@ dfflibmap -liberty $liberty -dont_use *lpflow*
 abc       -liberty $liberty -dont_use *lpflow*
 opt_clean -purge
 
-# Output drivers, sized for the macro loads at a 10-90 % edge under 150 ps
-#   col, col_n        60 fF   buf_12
-#   wd_en, amp_en     50 fF   buf_8
-#   sa_en             50 fF   buf_8
+# Output drivers, sized for the gate loads of the eight slices and their wire.
+# col and col_n settle while clk is low, so their edges are not timed.
+#   col, col_n        75 fF   buf_2
+#   wd_en, amp_en     45 fF   buf_4
+#   sa_en             60 fF   buf_4
 #   wl_en             20 fF   buf_4
-chtype -set sky130_fd_sc_hd__buf_12 fessa_ctrl/col_driver fessa_ctrl/col_n_driver
-chtype -set sky130_fd_sc_hd__buf_8  fessa_ctrl/wd_en_driver fessa_ctrl/amp_en_driver fessa_ctrl/sa_en_driver
-chtype -set sky130_fd_sc_hd__buf_4  fessa_ctrl/wl_en_driver
+chtype -set sky130_fd_sc_hd__buf_2 fessa_ctrl/col_driver fessa_ctrl/col_n_driver
+chtype -set sky130_fd_sc_hd__buf_4 fessa_ctrl/wd_en_driver fessa_ctrl/amp_en_driver fessa_ctrl/sa_en_driver
+chtype -set sky130_fd_sc_hd__buf_4 fessa_ctrl/wl_en_driver
 
 hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 delete {=fessa_drive}

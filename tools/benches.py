@@ -46,14 +46,18 @@ def checkerboard(address):
 class Stimulus:
     """Accesses one a cycle, typed out as PWL sources behind the bench drivers."""
 
-    def __init__(self):
+    def __init__(self, clock_stop_ns=0.0):
         self.accesses = []
+        self.clock_stop_ns = clock_stop_ns
 
     def write(self, address, data):
         self.accesses.append(("write", address, data))
 
     def read(self, address):
         self.accesses.append(("read", address, None))
+
+    def idle(self):
+        self.accesses.append(("idle", None, None))
 
     @property
     def end_ns(self):
@@ -62,10 +66,12 @@ class Stimulus:
     def levels(self):
         """Each pin's level in each cycle; a read leaves d as it was."""
         pins = {"cs": [], "we": []} | {f"a{bit}": [] for bit in range(5)} | {f"d{bit}": [] for bit in range(BITS)}
-        data = 0
+        data, held = 0, 0
         for kind, address, value in self.accesses:
             data = value if kind == "write" else data
-            pins["cs"].append(1)
+            address = held if address is None else address
+            held = address
+            pins["cs"].append(int(kind != "idle"))
             pins["we"].append(int(kind == "write"))
             for bit in range(5):
                 pins[f"a{bit}"].append((address >> bit) & 1)
@@ -75,8 +81,15 @@ class Stimulus:
 
     def sources(self):
         lines = [f"Vrst_n rst_n_in 0 PWL(0 0 {RESET_END_NS:g}n 0 {RESET_END_NS + EDGE_NS:g}n {{vdd}})"]
-        lines.append(f"Vclk clk_in 0 PULSE(0 {{vdd}} {FIRST_EDGE_NS:g}n {EDGE_NS:g}n {EDGE_NS:g}n "
-                     f"{PERIOD_NS / 2 - EDGE_NS:g}n {PERIOD_NS:g}n)")
+        if self.clock_stop_ns:
+            points = ["0", "0"]
+            for cycle in range(len(self.accesses)):
+                rise, fall = edge(cycle), edge(cycle) + PERIOD_NS / 2
+                points += [f"{rise:g}n", "0", f"{rise + EDGE_NS:g}n", "{vdd}", f"{fall:g}n", "{vdd}", f"{fall + EDGE_NS:g}n", "0"]
+            lines.append(f"Vclk clk_in 0 PWL({' '.join(points)})")
+        else:
+            lines.append(f"Vclk clk_in 0 PULSE(0 {{vdd}} {FIRST_EDGE_NS:g}n {EDGE_NS:g}n {EDGE_NS:g}n "
+                         f"{PERIOD_NS / 2 - EDGE_NS:g}n {PERIOD_NS:g}n)")
         for pin, values in self.levels().items():
             points, level = ["0", "0"], 0
             for cycle, value in enumerate(values):
@@ -141,9 +154,16 @@ def pattern():
     return "\n".join(lines)
 
 
+IDLE_CYCLES   = 4
+IDLE_WINDOW_NS = 20.0
+FIRST_WORD    = 30
+
+
 def read_stimulus():
-    """Each measured read follows a write of the opposite data and a read of another row and column."""
-    stimulus = Stimulus()
+    """The first read after reset, then reads that follow a write of the opposite
+    data and a read of another row and column, then a read after idle cycles."""
+    stimulus = Stimulus(clock_stop_ns=IDLE_WINDOW_NS)
+    stimulus.read(FIRST_WORD)
     stimulus.write(NEAR_WORD, 0xFF)
     stimulus.write(FAR_WORD, 0xFF)
     stimulus.write(FAR_WORD, 0x00)
@@ -153,78 +173,105 @@ def read_stimulus():
     stimulus.write(FAR_WORD, 0xFF)
     stimulus.read(NEAR_WORD)
     stimulus.read(FAR_WORD)
-    return stimulus, {"zeros": 4, "ones": 8}
+    stimulus.write(FIRST_WORD, 0x00)
+    for _ in range(IDLE_CYCLES):
+        stimulus.idle()
+    stimulus.read(FIRST_WORD)
+    reads = {"first": (0, FIRST_WORD, "ones"), "zeros": (5, FAR_WORD, "zeros"), "ones": (9, FAR_WORD, "ones"),
+             "idle": (11 + IDLE_CYCLES, FIRST_WORD, "zeros")}
+    return stimulus, reads
 
 
 def read():
-    stimulus, measured = read_stimulus()
+    stimulus, reads = read_stimulus()
     far_row = FAR_WORD >> 1
     wordline = f"v(xmacro.wl{far_row})"
-    lines = header("fessa read bench", "read.sp  access, split, energy and order of a far-word read")
+    lines = header("fessa read bench", "read.sp  access, split, energy and order of far-row reads")
     lines += ["* stimulus", *stimulus.sources(), "", ".param half={vdd/2}", ""]
 
-    for data, cycle in measured.items():
+    for name, (cycle, address, data) in reads.items():
         start, stop = edge(cycle) - 1, edge(cycle + 1)
         polarity, threshold = ("rise", "0.9*vdd") if data == "ones" else ("fall", "0.1*vdd")
-        lines.append(f"* read of {data}, clock edge at {edge(cycle):g} ns")
+        lines.append(f"* read {name}, {data} from word {address}, clock edge at {edge(cycle):g} ns")
 
         # access
         for bit in range(BITS):
-            lines.append(f".meas tran access_{data}_{bit} trig v(clk) val=half rise=1 td={start:g}n "
+            lines.append(f".meas tran access_{name}_{bit} trig v(clk) val=half rise=1 td={start:g}n "
                          f"targ v(q{bit}) val='{threshold}' {polarity}=1 td={start:g}n")
 
-        # split at sense enable
+        # split at sense enable, each side apart because ngspice allows only 99 par() calls
+        high, low = ("", "b") if data == "ones" else ("b", "")
         for bit in range(BITS):
-            column = 2 * bit + (FAR_WORD & 1)
-            high, low = ("", "b") if data == "ones" else ("b", "")
-            lines.append(f".meas tran split_{data}_{bit} find par('v(xmacro.xslice{bit}.dl{high})-v(xmacro.xslice{bit}.dl{low})') "
-                         f"when v(xmacro.sa_en)=half rise=1 td={start:g}n")
-            lines.append(f".meas tran bl_split_{data}_{bit} find par('v(xmacro.bl{high}{column})-v(xmacro.bl{low}{column})') "
-                         f"when v(xmacro.sa_en)=half rise=1 td={start:g}n")
+            for side, suffix in [("high", high), ("low", low)]:
+                lines.append(f".meas tran dl_{side}_{name}_{bit} find v(xmacro.xslice{bit}.dl{suffix}) "
+                             f"when v(xmacro.sa_en)=half rise=1 td={start:g}n")
+            lines.append(f".meas tran split_{name}_{bit} param='dl_high_{name}_{bit}-dl_low_{name}_{bit}'")
+        column = 2 * (BITS - 1) + (address & 1)
+        for side, suffix in [("high", high), ("low", low)]:
+            lines.append(f".meas tran bl_{side}_{name} find v(xmacro.bl{suffix}{column}) when v(xmacro.sa_en)=half rise=1 td={start:g}n")
+        lines.append(f".meas tran bl_split_{name} param='bl_high_{name}-bl_low_{name}'")
 
         # edges
-        for name, node, direction in [("clk", "v(clk)", "rise"), ("wl_en", "v(xmacro.wl_en)", "rise"),
-                                      ("wordline", wordline, "rise"), ("sa_en", "v(xmacro.sa_en)", "rise"),
-                                      ("latch", "v(xmacro.xslice7.xsa.latch_in)", "rise" if data == "zeros" else "fall"),
-                                      ("q", "v(q7)", "rise" if data == "ones" else "fall"),
-                                      ("sa_en_low", "v(xmacro.sa_en)", "fall"), ("amp_en_low", "v(xmacro.amp_en)", "fall"),
-                                      ("wordline_low", wordline, "fall"), ("pre_n_low", "v(xmacro.pre_n)", "fall")]:
-            lines.append(f".meas tran t_{name}_{data} when {node}=half {direction}=1 td={start:g}n")
+        resolve = "rise" if data == "ones" else "fall"
+        for edge_name, node, direction in [("clk", "v(clk)", "rise"), ("wl_en", "v(xmacro.wl_en)", "rise"),
+                                           ("wordline", wordline, "rise"), ("sa_en", "v(xmacro.sa_en)", "rise"),
+                                           ("latch", "v(xmacro.xslice7.xsa.hold)", resolve),
+                                           ("q", "v(q7)", "rise" if data == "ones" else "fall"),
+                                           ("sa_en_low", "v(xmacro.sa_en)", "fall"), ("amp_en_low", "v(xmacro.amp_en)", "fall"),
+                                           ("wordline_low", wordline, "fall"), ("pre_n_low", "v(xmacro.pre_n)", "fall")]:
+            lines.append(f".meas tran t_{edge_name}_{name} when {node}=half {direction}=1 td={start:g}n")
 
-        # address settled before the edge
-        for node in ["row3", "row2", "row1", "row0", "col", "col_n"]:
-            lines.append(f".meas tran t_{node}_{data} when v(xmacro.{node})=half cross=1 td={edge(cycle - 1) + 2:g}n")
-
-        # energy over the cycle
-        lines.append(f".meas tran charge_vdd_{data} integ i(Vdd) from={edge(cycle):g}n to={stop:g}n")
-        lines.append(f".meas tran charge_vpre_{data} integ i(Vpre) from={edge(cycle):g}n to={stop:g}n")
+        # discharged bitline of the far slice
+        column = 2 * (BITS - 1) + (address & 1)
+        falling = f"v(xmacro.bl{column})" if data == "zeros" else f"v(xmacro.blb{column})"
+        lines.append(f".meas tran bitline_low_{name} min {falling} from={edge(cycle):g}n to={edge(cycle) + 5:g}n")
         lines.append("")
 
-    def over(template, combine="max"):
-        terms = [template.format(data=data) for data in measured]
-        return f"{combine}({terms[0]},{terms[1]})"
+    measured = ["zeros", "ones"]
+    for name in measured:
+        cycle = reads[name][0]
+        lines.append(f"* energy and address order, read {name}")
+        for node in ["row3", "row2", "row1", "row0", "col", "col_n"]:
+            lines.append(f".meas tran t_{node}_{name} when v(xmacro.{node})=half cross=1 td={edge(cycle - 1) + 2:g}n")
+        lines.append(f".meas tran charge_vdd_{name} integ i(Vdd) from={edge(cycle):g}n to={edge(cycle + 1):g}n")
+        lines.append(f".meas tran charge_vpre_{name} integ i(Vpre) from={edge(cycle):g}n to={edge(cycle + 1):g}n")
+        lines.append("")
+
+    # idle current with the clock stopped low
+    idle_start = stimulus.end_ns + IDLE_WINDOW_NS / 2
+    lines.append("* idle, clock stopped low")
+    lines.append(f".meas tran idle_current avg i(Vdd) from={idle_start:g}n to={stimulus.end_ns + IDLE_WINDOW_NS:g}n")
+    lines.append("")
+
+    def over(template, names, combine="min"):
+        return nested(combine, [template.format(data=name) for name in names])
 
     lines.append("* figures")
-    lines.append(".meas tran access_ns param='1e9*" + nested("max", [f"access_{data}_{bit}" for data in measured for bit in range(BITS)]) + "'")
-    lines.append(".meas tran split_mv param='1e3*" + nested("min", [f"split_{data}_{bit}" for data in measured for bit in range(BITS)]) + "'")
-    lines.append(".meas tran bl_split_mv param='1e3*" + nested("min", [f"bl_split_{data}_{bit}" for data in measured for bit in range(BITS)]) + "'")
-    lines.append(".meas tran energy_vdd_pj param='-1e12*vdd*charge_vdd_zeros'")
-    lines.append(".meas tran energy_vpre_pj param='-1e12*vpre*charge_vpre_zeros'")
-    lines.append(".meas tran energy_pj param='energy_vdd_pj+energy_vpre_pj'")
-    lines.append(".meas tran energy_ones_pj param='-1e12*(vdd*charge_vdd_ones+vpre*charge_vpre_ones)'")
-    for data in measured:
-        lines.append(f".meas tran step_wl_en_{data}_ns param='1e9*(t_wl_en_{data}-t_clk_{data})'")
-        lines.append(f".meas tran step_wordline_{data}_ns param='1e9*(t_wordline_{data}-t_wl_en_{data})'")
-        lines.append(f".meas tran step_sense_{data}_ns param='1e9*(t_sa_en_{data}-t_wordline_{data})'")
-        lines.append(f".meas tran step_resolve_{data}_ns param='1e9*(t_latch_{data}-t_sa_en_{data})'")
-        lines.append(f".meas tran step_output_{data}_ns param='1e9*(t_q_{data}-t_latch_{data})'")
-    lines.append(".meas tran row_to_wl_en_ns param='1e9*(t_wl_en_zeros-"
-                 + nested("max", [f"t_{node}_zeros" for node in ["row3", "row2", "row1", "row0", "col", "col_n"]]) + ")'")
-    lines.append(".meas tran wl_en_to_sa_en_ns param='1e9*" + over("(t_sa_en_{data}-t_wl_en_{data})", "min") + "'")
-    lines.append(".meas tran sa_en_to_amp_en_ns param='1e9*" + over("(t_amp_en_low_{data}-t_sa_en_low_{data})", "min") + "'")
-    lines.append(".meas tran sa_en_to_pre_n_ns param='1e9*" + over("(t_pre_n_low_{data}-t_sa_en_low_{data})", "min") + "'")
-    lines.append(".meas tran wordline_to_pre_n_ns param='1e9*" + over("(t_pre_n_low_{data}-t_wordline_low_{data})", "min") + "'")
-    lines += ["", f".tran 20p {stimulus.end_ns:g}n", "", ".end", ""]
+    lines.append(".meas tran access_ns param='1e9*" + nested("max", [f"access_{name}_{bit}" for name in reads for bit in range(BITS)]) + "'")
+    lines.append(".meas tran split_mv param='1e3*" + nested("min", [f"split_{name}_{bit}" for name in reads for bit in range(BITS)]) + "'")
+    lines.append(".meas tran bl_split_mv param='1e3*" + nested("min", [f"bl_split_{name}" for name in reads]) + "'")
+    for name in measured:
+        lines.append(f".meas tran energy_vdd_{name}_pj param='-1e12*vdd*charge_vdd_{name}'")
+        lines.append(f".meas tran energy_vpre_{name}_pj param='-1e12*vpre*charge_vpre_{name}'")
+        lines.append(f".meas tran energy_{name}_pj param='energy_vdd_{name}_pj+energy_vpre_{name}_pj'")
+    lines.append(".meas tran energy_pj param='max(energy_zeros_pj,energy_ones_pj)'")
+    lines.append(".meas tran idle_ua param='-1e6*idle_current'")
+    for name in reads:
+        lines.append(f".meas tran step_wl_en_{name}_ns param='1e9*(t_wl_en_{name}-t_clk_{name})'")
+        lines.append(f".meas tran step_wordline_{name}_ns param='1e9*(t_wordline_{name}-t_wl_en_{name})'")
+        lines.append(f".meas tran step_sense_{name}_ns param='1e9*(t_sa_en_{name}-t_wordline_{name})'")
+        lines.append(f".meas tran step_resolve_{name}_ns param='1e9*(t_latch_{name}-t_sa_en_{name})'")
+        lines.append(f".meas tran step_output_{name}_ns param='1e9*(t_q_{name}-t_latch_{name})'")
+        lines.append(f".meas tran resolve_{name}_ns param='1e9*(t_sa_en_low_{name}-t_latch_{name})'")
+        lines.append(f".meas tran wordline_open_{name}_ns param='1e9*(t_wordline_low_{name}-t_wordline_{name})'")
+        lines.append(f".meas tran bitline_low_{name}_v param='bitline_low_{name}'")
+    lines.append(".meas tran resolve_margin_ns param='1e9*" + over("(t_sa_en_low_{data}-t_latch_{data})", reads) + "'")
+    lines.append(".meas tran row_to_wl_en_ns param='1e9*" + over("(t_wl_en_{data}-" + nested("max", [f"t_{node}_{{data}}" for node in ["row3", "row2", "row1", "row0", "col", "col_n"]]) + ")", measured) + "'")
+    lines.append(".meas tran wl_en_to_sa_en_ns param='1e9*" + over("(t_sa_en_{data}-t_wl_en_{data})", reads) + "'")
+    lines.append(".meas tran sa_en_to_amp_en_ns param='1e9*" + over("(t_amp_en_low_{data}-t_sa_en_low_{data})", reads) + "'")
+    lines.append(".meas tran sa_en_to_pre_n_ns param='1e9*" + over("(t_pre_n_low_{data}-t_sa_en_low_{data})", reads) + "'")
+    lines.append(".meas tran wordline_to_pre_n_ns param='1e9*" + over("(t_pre_n_low_{data}-t_wordline_low_{data})", reads) + "'")
+    lines += ["", f".tran 20p {stimulus.end_ns + IDLE_WINDOW_NS:g}n", "", ".end", ""]
     return "\n".join(lines)
 
 
