@@ -9,9 +9,10 @@ CONFIG  := signoff/fessa.toml
 export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists benches tests pattern signoff check check-generated clean
+.PHONY: all netlists benches tests pattern energy signoff check check-generated clean
+.PHONY: reset-write power-up crossings layout layout-plot
 
-all: ctrl
+all: ctrl layout
 
 include rtl/ctrl.mk
 
@@ -25,6 +26,7 @@ netlists:
 
 benches:
 	$(PYTHON) tools/benches.py benches
+	$(PYTHON) tools/records.py benches
 
 check-generated: netlists benches
 	git diff --exit-code -- cells/fessa_array.spice cells/fessa_macro.spice benches/
@@ -43,6 +45,20 @@ tests: all $(VENV)/bin/pytest
 pattern: all
 	$(SIGNOFF) sim $(CONFIG) pattern --corner tt
 
+energy: all
+	$(PYTHON) tools/energy.py .
+
+reset-write: all
+	status=0; for corner in tt ss; do $(SIGNOFF) sim benches/records.toml reset_write --corner $$corner --out build/records/reset_write_$$corner || status=1; done; exit $$status
+
+power-up: all
+	status=0; for corner in tt ss; do $(SIGNOFF) sim benches/records.toml power_up --corner $$corner --out build/records/power_up_$$corner || status=1; done; exit $$status
+
+crossings: all
+	status=0; for corner in ss_cold_high ff_hot_low tt_rc_high tt_rc_low sf_cold_high; do \
+	  $(SIGNOFF) sim benches/crossings.toml timing rowdec headroom sense offset write --corner $$corner \
+	    --samples 0 --out build/crossings/$$corner || status=1; done; exit $$status
+
 signoff: all
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	@echo "Open items, signoff/pending:"
@@ -52,3 +68,24 @@ check: check-generated tests signoff
 
 clean:
 	rm -rf build
+
+# ============================================================================
+# Slice layout
+# ============================================================================
+
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+SLICE_GDS      := build/layout/fessa_slice.gds
+BIAS_GDS       := build/layout/fessa_bias.gds
+
+layout: $(SLICE_GDS) $(BIAS_GDS)
+
+$(SLICE_GDS): layout/slice.py
+	$(KLAYOUT_PYTHON) layout/slice.py $@
+
+$(BIAS_GDS): layout/bias.py
+	$(KLAYOUT_PYTHON) layout/bias.py $@
+
+layout-plot: doc/slice_layout.png
+
+doc/slice_layout.png: $(SLICE_GDS) layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@

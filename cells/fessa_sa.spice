@@ -25,11 +25,9 @@ XM4A stage1 mirror vamp vdd sky130_fd_pr__pfet_01v8_lvt w=1.50 l=1.00 ad=0.44 as
 XM4B stage1 mirror vamp vdd sky130_fd_pr__pfet_01v8_lvt w=1.50 l=1.00 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ unit of XM3A
 
 * The mirror gates load the mirror node alone, so the two nodes would
-* restart at different rates and leave the stage unbalanced. Three mirror
-* units as capacitors give stage1 the same load.
-XM27A vamp stage1 vamp vdd sky130_fd_pr__pfet_01v8_lvt w=1.50 l=1.00 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ unit of XM3A, gate only
-XM27B vamp stage1 vamp vdd sky130_fd_pr__pfet_01v8_lvt w=1.50 l=1.00 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ unit of XM3A, gate only
-XM27C vamp stage1 vamp vdd sky130_fd_pr__pfet_01v8_lvt w=1.50 l=1.00 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ unit of XM3A, gate only
+* restart at different rates and leave the stage unbalanced. One mirror unit
+* as a capacitor, with the drawn wiring, gives stage1 the mirror node's load.
+XM27 vamp stage1 vamp vdd sky130_fd_pr__pfet_01v8_lvt w=1.50 l=1.00 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ unit of XM3A, gate only
 
 * mirror source switch
 XM28 vamp amp_en_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.00 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ under 50 mV at sf, inside the pair-drain margin
@@ -67,18 +65,18 @@ XM29B latch_in sa_en_n balance vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=
 * Two matched branches compare stage1 with the mirror node, so the decision
 * point is balance at any level the first stage has reached.
 
-XM8A latch_in stage1  vamp vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.50 ad=0.22 as=0.22 pd=2.08 ps=2.08  $ one mirror unit of current in a quarter of its area
-XM8B balance  mirror  vamp vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.50 ad=0.22 as=0.22 pd=2.08 ps=2.08  $ matches XM8A
-XM9A latch_in balance vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.50 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ small, the balance node must follow within the pulse
-XM9B balance  balance vss  vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.50 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ matches XM9A
+XM8A latch_in stage1  vamp vdd sky130_fd_pr__pfet_01v8_lvt w=1.50 l=0.50 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ two mirror units of current in half their area
+XM8B balance  mirror  vamp vdd sky130_fd_pr__pfet_01v8_lvt w=1.50 l=0.50 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ matches XM8A
+XM9A latch_in balance vss  vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.50 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ small, the balance node must follow within the pulse
+XM9B balance  balance vss  vss sky130_fd_pr__nfet_01v8     w=0.84 l=0.50 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ matches XM9A
 
 * ============================================================================
 * Output latch and driver
 * ============================================================================
 
 * latch input, inverting and open while sa_en is high
-XM13 pass_p latch_in vdd    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XM14 hold   sa_en_n  pass_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM13 pass_p latch_in vdd    vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10  $ raises the threshold at sf, where one-reads are slow
+XM14 hold   sa_en_n  pass_p vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10  $ as XM13
 XM15 hold   sa_en    pass_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM16 pass_n latch_in vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -15,8 +15,4 @@ Xcolmux     bl0 blb0 bl1 blb1 col col_n dl dlb vpre vss fessa_colmux
 Xwritedrv   dl dlb wdata wd_en vdd vss fessa_writedrv
 Xsa         dl dlb amp_en sa_en rst_n vbias q vdd vss fessa_sa
 
-* data lines
-Cdl  dl  vss 4f  $ wire estimate, 20 um of metal 1 down the slice
-Cdlb dlb vss 4f  $ wire estimate, as Cdl
-
 .ends fessa_slice

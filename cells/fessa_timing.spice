@@ -44,7 +44,7 @@ XM9  tap2  ramp2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 XM10 tap2  ramp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as XM6
 
 * stage 3, sets T3 - T2
-XM11 ramp3 tap2  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long channel, sense pulse of 0.88 ns at ff
+XM11 ramp3 tap2  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.80 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long channel, sense pulse of 1.0 ns at ff for the drawn slice
 XM12 ramp3 tap2  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ reset
 XC6  ramp3 vss sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00                                       $ as XC1
 XM13 tap3  ramp3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ as XM5

@@ -28,6 +28,15 @@ amplifier deck with its bias, outside the committed benches.
    latch without reset, and a D of sae_pulse would race the closing gate.
    D is now rst_n, which is high whenever the latch is open.
 
+1.3 Row latches cleared before the wordline closed
+   A reset during a write cleared the address latches 0.11 to 0.22 ns
+   before wl_en fell, because rst_n reached their reset faster than it
+   passed the wl_enable gate and its buffer. For that time the decoder
+   selected row 0 and sent it a runt of 667 mV at sf and of 921 mV at ss
+   in the first cut (reset-during-write deck of the records document). No
+   cell flipped. The address latches now clear only once both rst_n and
+   wl_en are low.
+
 2. Timing chain
 ===============
 
@@ -209,6 +218,43 @@ amplifier deck with its bias, outside the committed benches.
    supply (read bench, split 3 mV at ss). split_tap now has a delay stage of
    its own after that tap.
 
+4.17 Read energy of the repaired read path
+   The repaired read path was tried three times against the 3.0 pJ of
+   the specification, each time with the read bench at tt on schematic
+   netlists (``signoff sim signoff/fessa.toml read --corner tt``) and the
+   larger of the read of zeros and the read of ones.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Read energy (pJ)
+      * - 1
+        - Whole tail cut, wordline closed at split_tap, mux PMOS at 1.00 um,
+          col and col_n on buf_2, the enables on buf_4
+        - 4.93
+      * - 2
+        - split_tap's own stage from a 1.5 to a 1.0 um channel, the
+          wordline open 0.35 ns in place of 0.43 ns at tt
+        - 4.88
+      * - 3
+        - Sense pulse stage from 3.2 to 2.5 um and amp_end stage from 0.50
+          to 0.35 um, a shorter amplifier window
+        - 4.63
+
+   Attempt 3 cut the sense bench's decision margin to 0.09 ns at ff and
+   0.001 ns at sf, so it was not kept. The breakdown of attempt 2 by
+   ``make energy`` is 0.46 pJ from vpre, 2.23 pJ in the slices, of which
+   the q loads take 0.33 pJ, 1.10 pJ in the control logic, 0.67 pJ in the
+   timing chain, 0.32 pJ in the row decoder and 0.10 pJ in the bias. The
+   amplifiers' two stages run about 30 uA a slice from the clock edge to
+   amp_end, over 2 ns at tt, because the sense pulse must cover ff, where
+   the chain is fastest and the decision is not. Meeting the limit would
+   need a sense pulse that does not shrink at ff and a second stage that
+   runs only within it. The row stays open with the figure of the design
+   as built, which the energy document gives with its breakdown.
+
 5. Benches
 ==========
 
@@ -226,6 +272,18 @@ amplifier deck with its bias, outside the committed benches.
    redirect and its ``min`` takes two arguments. The benches use ``lt``
    and nested ``min``.
 
+5.4 Reverse supply current from the integrator
+   The power-up deck first showed 0.28 uA flowing back into vdd at ss. The
+   supply currents alternated from step to step after each edge with the
+   trapezoidal rule, and the deck now uses Gear integration, with which no
+   reverse current remains.
+
+5.5 Overdrive sweep starting inside conduction
+   The headroom bench's gate sweep first started at 0 V of Vsg, where the
+   lvt precharge PMOS already passes 136 nA at fs, so the threshold
+   measure found no crossing. The sweep now starts with the gate 0.6 V
+   above vpre.
+
 6. Offset tool
 ==============
 
@@ -242,3 +300,48 @@ amplifier deck with its bias, outside the committed benches.
    models unless SPICE_USERINIT_DIR named the folder of the kit's ngspice
    settings. The tests write a stand-in header that loads the kit library
    at the typical corner directly.
+
+7. Slice layout
+===============
+
+7.1 Metal and implant spacing
+   The first drawings broke metal 1 spacing with square via pads, placed
+   contacts off the 5 nm grid, left implants of dummies 0.05 um apart and
+   left narrow local-interconnect slivers at joins (KLayout's kit deck and
+   Magic's full rules). Pads now have their enclosure on two sides, rows
+   snap to the grid, one implant covers each strip with its dummies, and
+   bars cover whole rows.
+
+7.2 Poly contact near p-diffusion
+   Magic's rules found poly contacts 0.19 and 0.22 um from p-diffusion,
+   which KLayout's deck does not check. The devices were spread apart.
+
+7.3 Split tracks
+   Track positions computed in floating point drew latch_in as two metal 2
+   tracks 0.0001 um apart, which LVS found as two nets. Positions are now
+   rounded to the grid.
+
+7.4 Asymmetric coupling of the data lines
+   The first complete drawing passed DRC and LVS but gave only two of four
+   decisions in the sense bench at tt, every one a zero. amp_en_n ran
+   beside dl alone (2.3 fF) and vamp beside dlb alone (1.2 fF), so every
+   read start kicked the data lines apart by tens of millivolts, and
+   sa_en coupled more to the mirror node and to latch_in than to their
+   twins. The amplifier is now drawn mirror-symmetric about the slice's
+   axis, with supply shields between the twin nets and the switching
+   tracks, and each twin's coupling to every switching net agrees within
+   0.1 fF in the extracted netlist.
+
+7.5 Drawn slice too slow at ff and sf
+   With the coupling symmetric, the extracted slice still made only two of
+   four decisions at ff and sf in the sense bench. The wiring added about
+   13 fF to each first-stage node and 2 to 3 fF to latch_in and balance,
+   and the decision took 1.01 ns at ff and 1.63 ns at sf against sense
+   pulses of 0.88 and 1.26 ns. Three stage1 capacitor units were more than
+   the drawn mirror node needed, so one remains. The second stage's
+   branches were doubled to two mirror units of current, the latch input
+   PMOS widened from 0.84 to 1.26 um, which raises its threshold where
+   one-reads are slow, and the stage that sets the sense pulse went from a
+   3.2 to a 3.8 um channel. Tried on the extracted netlist with the
+   devices resized in place, these changes gave four of four decisions
+   with 0.23 ns of margin or more at every corner.

@@ -34,17 +34,28 @@ module fessa_ctrl (
     logic [4:0] address;
     logic [7:0] data;
 
-    // Command and address
+    // Command
     always_latch begin
         if (!rst_n) begin
             cs_latched = 1'b0;
             we_latched = 1'b0;
-            address    = '0;
         end else if (!clk) begin
             cs_latched = cs;
             we_latched = we;
-            address    = a;
         end
+    end
+
+    // Address. The reset waits for wl_en to fall, because a row that
+    // cleared first would select row 0 while the wordline is still enabled.
+    logic address_clear;
+
+    assign address_clear = ~rst_n & ~wl_en;
+
+    always_latch begin
+        if (address_clear)
+            address = '0;
+        else if (!clk)
+            address = a;
     end
 
     // The data latches open on the raw we input, so reads leave wdata and

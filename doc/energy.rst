@@ -1,0 +1,136 @@
+.. ---------------------------------------------------------------------------
+.. energy.rst  read energy of the fessa macro by block
+.. ---------------------------------------------------------------------------
+
+=================
+fessa read energy
+=================
+
+1. Read energy breakdown
+========================
+
+1.1 Measurement
+---------------
+
+The macro takes its read energy from two rails. vdd feeds the logic, the
+amplifiers, the timing chain and the drivers, and vpre feeds the bitline
+precharge. The read bench gives energy_pj as the charge into both rails over
+the 10 ns cycle of the read of zeros at 50 ns, and energy_ones_pj over the
+cycle of the read of ones at 90 ns.
+
+``make energy`` runs ``tools/energy.py``. It writes a copy of the macro into
+``build/energy`` in which each block takes vdd through its own zero-volt
+source, each slice takes vpre through its own, and each kit cell of
+fessa_ctrl takes vdd through its own. It runs the read bench on that copy at
+tt through ``signoff sim`` and integrates every source over the bench's two
+windows. The product netlists are not changed.
+
+The first cut is the last commit, run from a snapshot with the commands
+below. The figures of this section come from that run, whose log is in
+``build/work/energy/first_cut/build/work/energy/sim``.
+
+.. code-block:: sh
+
+   git archive HEAD | tar -x -C build/work/energy/first_cut
+   make -C build/work/energy/first_cut all
+   python3 tools/energy.py build/work/energy/first_cut
+
+1.2 First cut at tt
+-------------------
+
+The table gives the first cut's figures for each budget line of the
+architecture (fessa architecture, section 6), beside that line's budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Budget line
+     - Read of zeros (pJ)
+     - Read of ones (pJ)
+     - Budget (pJ)
+   * - bitlines from vpre
+     - 0.645
+     - 0.642
+     - 0.25
+   * - amplifiers, output latches, drivers and q loads
+     - 2.089
+     - 2.294
+     - 0.85
+   * - control latches, col and row lines, clock, enables
+     - 1.450
+     - 0.870
+     - 0.50
+   * - delay chain and pre_n driver
+     - 0.625
+     - 0.625
+     - 0.40
+   * - predecode, decode, wordline
+     - 0.405
+     - 0.322
+     - 0.35
+   * - bias
+     - 0.099
+     - 0.099
+     - 0.10
+   * - bitcell array from vdd
+     - 0.000
+     - 0.000
+     - none
+   * - held by no meter
+     - 0.000
+     - 0.000
+     - 0.15
+   * - total, energy_pj and energy_ones_pj
+     - 5.314
+     - 4.853
+     - 2.60
+
+The meters add up to the bench's own figures within 0.001 pJ. The
+amplifiers and the output latches and drivers share the vdd pin of their
+slice, so they stand in one line against the two budgets of 0.55 pJ and
+0.30 pJ. Of that line, the eight q loads take 0.100 pJ in the read of zeros
+and 0.361 pJ in the read of ones, measured as the charge out of the q pins.
+
+In the read of zeros, the five drivers of the control logic take 0.944 pJ
+of its 1.450 pJ. amp_en's buf_8 takes 0.285 pJ, col_n's buf_12 0.233 pJ,
+sa_en's buf_8 0.189 pJ, wl_en's buf_4 0.139 pJ and col's buf_12 0.099 pJ.
+The sixteen latches take 0.300 pJ and the gates 0.206 pJ. The window of the
+read of ones holds no address change, so the col drivers and the row
+latches do not switch in it, and its control line is 0.58 pJ lower.
+
+The slices draw 0.743 pJ from vpre in the read of zeros and return
+0.098 pJ into it, which nets to the 0.645 pJ line. The array draws less
+than 1 fJ from vdd, so no bitcell current crosses to vpre. The return is
+most likely charge that the pre_n, col and col_n edges couple into the
+precharge and mux PMOS, whose sources and wells sit on vpre.
+
+The bench drivers deliver 0.191 pJ from vbench into the macro's input pins
+in the read of zeros, of which clk takes 0.092 pJ, the address 0.066 pJ and
+we 0.028 pJ, and 0.103 pJ in the read of ones. This charge lands on the
+macro's gates but is paid by the bench, so energy_pj leaves it out.
+
+1.3 The 0.16 pJ of the earlier split
+------------------------------------
+
+The earlier split (fessa design failures, entry 4.8) was taken before the
+sense pulse was widened (entry 2.4), on a design whose read bench gave
+5.16 pJ. The architecture set the sum of its lines, 5.15 pJ, against the
+5.31 pJ measured after the widening. To check this, the same command ran
+on a snapshot of the commit before the widening, whose only
+change to the netlists is the 1.30 um channel of the stage that sets the
+pulse width. Its log is in
+``build/work/energy/narrow_pulse/build/work/energy/sim``.
+
+That design gives 5.161 pJ in the read of zeros, with 0.642 pJ from vpre,
+1.962 pJ in the slices, 1.444 pJ in the control logic, 0.611 pJ in the
+timing chain, 0.403 pJ in the row decoder and 0.099 pJ in the bias. These
+round to the figures of entry 4.8, and they add up to energy_pj with
+nothing held by no meter. Their rounded values add to 5.15 pJ, so 0.011 pJ
+of the 0.16 pJ is rounding.
+
+The widening adds 0.153 pJ. Of this, 0.127 pJ is in the slices, where
+amp_en now falls 0.37 ns later and holds the tails on longer. The timing
+chain adds 0.014 pJ, the control logic 0.006 pJ, and vpre and the row
+decoder 0.003 pJ each. The 0.16 pJ is therefore held by no consumer
+outside the blocks. It is the widening's cost, mostly in the amplifier
+tails, plus rounding, and the first cut has nothing left over.
