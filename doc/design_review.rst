@@ -67,8 +67,8 @@ limit was eased by any fix.
        well.
      - medium
      - Those PMOS sit in a well tied to vpre.
-     - rows precharge_overdrive and mux_overdrive; the crossing run at
-       sf, -40 C and 1.98 V comes with the corner closure
+     - rows precharge_overdrive and mux_overdrive, and the crossing run
+       at sf, -40 C and 1.98 V in the crossings document
    * - R8
      - A column that settles late makes the amplifier decide on its
        offset.
@@ -83,19 +83,23 @@ limit was eased by any fix.
    * - R10
      - q had no reset, and a reset during a write sent a runt to row 0.
      - medium
-     - rst_n clears the output latch and gates wl_en, wd_en and amp_en.
-     - later, with the reset test and a reset-during-write deck
+     - rst_n clears the output latch and gates wl_en, wd_en and amp_en,
+       and the address latches clear only once wl_en is low.
+     - the reset-during-write deck of the records document, which found
+       the row latches clearing before wl_en fell and covers the fix;
+       the Icarus reset test comes with the model
    * - R11
      - The planted split fault still met the split row.
      - medium
      - The fault takes sae_pulse from the wl_pulse tap.
-     - later, with the planted faults
+     - later, with the model and its planted fault
    * - R12
      - With vdd at 0 and vpre at 1.2 V the PMOS junctions forward-bias.
      - low
      - The vpre well removes the path, and vpre stays within 0.3 V of
        vdd.
-     - later, with a power-up deck
+     - the power-up deck of the records document, no current from vpre
+       into the vdd rail at tt and ss
 
 The read bench prints the latch crossing as a step after sa_en rises. The
 repaired amplifier is held equalized until sa_en rises, so the step is

@@ -214,11 +214,9 @@ def read():
             lines.append(f".meas tran bl_{side}_{name} find v(xmacro.bl{suffix}{column}) when v(xmacro.sa_en)=half rise=1 td={start:g}n")
         lines.append(f".meas tran bl_split_{name} param='bl_high_{name}-bl_low_{name}'")
 
-        # edges
-        resolve = "rise" if data == "ones" else "fall"
+        # edges, on ports only, because inner nets of the drawn slice take other names
         for edge_name, node, direction in [("clk", "v(clk)", "rise"), ("wl_en", "v(xmacro.wl_en)", "rise"),
                                            ("wordline", wordline, "rise"), ("sa_en", "v(xmacro.sa_en)", "rise"),
-                                           ("latch", "v(xmacro.xslice7.xsa.hold)", resolve),
                                            ("q", "v(q7)", "rise" if data == "ones" else "fall"),
                                            ("sa_en_low", "v(xmacro.sa_en)", "fall"), ("amp_en_low", "v(xmacro.amp_en)", "fall"),
                                            ("wordline_low", wordline, "fall"), ("pre_n_low", "v(xmacro.pre_n)", "fall")]:
@@ -263,12 +261,11 @@ def read():
         lines.append(f".meas tran step_wl_en_{name}_ns param='1e9*(t_wl_en_{name}-t_clk_{name})'")
         lines.append(f".meas tran step_wordline_{name}_ns param='1e9*(t_wordline_{name}-t_wl_en_{name})'")
         lines.append(f".meas tran step_sense_{name}_ns param='1e9*(t_sa_en_{name}-t_wordline_{name})'")
-        lines.append(f".meas tran step_resolve_{name}_ns param='1e9*(t_latch_{name}-t_sa_en_{name})'")
-        lines.append(f".meas tran step_output_{name}_ns param='1e9*(t_q_{name}-t_latch_{name})'")
-        lines.append(f".meas tran resolve_{name}_ns param='1e9*(t_sa_en_low_{name}-t_latch_{name})'")
+        lines.append(f".meas tran step_output_{name}_ns param='1e9*(t_q_{name}-t_sa_en_{name})'")
+        lines.append(f".meas tran resolve_{name}_ns param='1e9*(t_sa_en_low_{name}-t_q_{name})'")
         lines.append(f".meas tran wordline_open_{name}_ns param='1e9*(t_wordline_low_{name}-t_wordline_{name})'")
         lines.append(f".meas tran bitline_low_{name}_v param='bitline_low_{name}'")
-    lines.append(".meas tran resolve_margin_ns param='1e9*" + over("(t_sa_en_low_{data}-t_latch_{data})", reads) + "'")
+    lines.append(".meas tran resolve_margin_ns param='1e9*" + over("(t_sa_en_low_{data}-t_q_{data})", reads) + "'")
     lines.append(".meas tran row_to_wl_en_ns param='1e9*" + over("(t_wl_en_{data}-" + nested("max", [f"t_{node}_{{data}}" for node in ["row3", "row2", "row1", "row0", "col", "col_n"]]) + ")", measured) + "'")
     lines.append(".meas tran wl_en_to_sa_en_ns param='1e9*" + over("(t_sa_en_{data}-t_wl_en_{data})", reads) + "'")
     lines.append(".meas tran sa_en_to_amp_en_ns param='1e9*" + over("(t_amp_en_low_{data}-t_sa_en_low_{data})", reads) + "'")
