@@ -252,8 +252,12 @@ amplifier deck with its bias, outside the committed benches.
    amp_end, over 2 ns at tt, because the sense pulse must cover ff, where
    the chain is fastest and the decision is not. Meeting the limit would
    need a sense pulse that does not shrink at ff and a second stage that
-   runs only within it. The row stays open with the figure of the design
-   as built, which the energy document gives with its breakdown.
+   runs only within it. The drawn slice then needed a wider sense pulse
+   and a stronger second stage (entry 7.5), and its wiring adds to every
+   switched node, so the design as built gives 6.90 pJ at tt in the read
+   bench with the extracted slice, from the clean-clone run of CI. The row
+   stays open with that figure, and the energy document gives its
+   breakdown.
 
 5. Benches
 ==========

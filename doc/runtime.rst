@@ -1,50 +1,81 @@
 .. ---------------------------------------------------------------------------
-.. runtime.rst  simulation time of the pattern bench
+.. runtime.rst  simulation and CI time of the fessa macro
 .. ---------------------------------------------------------------------------
 
+=============
+fessa runtime
+=============
+
+1. Simulator settings
 =====================
-fessa pattern runtime
-=====================
 
-1. Pattern bench
-================
-
-The pattern bench simulates the whole macro at transistor level for 81
-clock cycles at 100 MHz (810 ns), with the control logic as kit cells and
-every analog block as kit devices. It saves only q[7:0] and vdd. signoff
-runs ngspice with one thread (OMP_NUM_THREADS=1).
-
-2. Measured time
-================
-
-The pattern bench was run once at tt and once at ss on this machine, three
-runs sharing its eight cores, with the command below. The CPU time is the
-user and system time of the command and the ngspice process that it starts.
-
-.. code-block:: sh
-
-   /usr/bin/time -f "cpu_user_s %U cpu_sys_s %S wall %e" \
-       signoff sim signoff/fessa.toml pattern --corner tt --out build/work/pattern_tt
-
-The results are given in the table below. Both runs read 320 correct bits.
+The macro decks (pattern, read, write) are the long runs of CI. Each
+simulates the whole macro at transistor level, with the control logic as
+kit cells, and signoff runs ngspice with one thread. The decks name KLU as
+ngspice's direct solver, and ngspice's log confirms it ("Using KLU as
+Direct Linear Solver"). KLU was kept after the comparison below, made
+with ``/usr/bin/time`` on ``signoff sim`` at tt with ``--schematic``, with
+the same netlists in both runs of the read bench, five macro runs sharing
+the eight cores. The 49 figures of the read bench that end in a unit
+agree to within 0.001 % between the two solvers.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - User (s)
-     - System (s)
-     - Wall (s)
-   * - tt, 1.80 V, 27 C
-     - 836.3
-     - 7.0
-     - 842.7
-   * - ss, 1.62 V, -40 C
-     - 854.1
-     - 6.7
-     - 860.0
+   * - Bench
+     - Solver
+     - CPU (s)
+     - Figures
+   * - read
+     - Sparse
+     - 501
+     - reference
+   * - read
+     - KLU
+     - 336
+     - all within 0.001 %
+   * - pattern
+     - KLU
+     - 487
+     - 320 of 320
 
-A whole sign-off runs the pattern bench at the five corners side by side
-with the other benches on the eight cores. In one ``signoff run
-signoff/fessa.toml`` its specification check took 1654 s, and the pattern
-run at sf, the last to finish, set that time.
+An earlier run of the pattern bench without KLU, on the netlists of the
+same afternoon before the slice's wire-estimate capacitors were removed,
+took 843 s at tt and read 320 of 320.
+
+2. Continuous integration
+=========================
+
+The table gives the time of each job of one run of ``.ci/run`` on a clean
+clone of the project with shared beside it and an empty HOME, on this
+machine's eight cores with nothing else running but a few short block
+benches at low priority. The signoff checks give their own wall seconds
+in ``report.json``. The whole run took 1359 s of wall time and 6452 s of
+CPU (6384 s user and 68 s system).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Job
+     - Wall (s)
+   * - tests of the offset tool
+     - 82
+   * - ``signoff run signoff/fessa.toml``, every bench at five corners
+     - 1240
+   * - its planted precharge fault, the headroom bench at five corners
+     - 8
+   * - ``signoff run signoff/slice.toml``, DRC, LVS and extraction
+     - 5
+   * - its offset row, 30 samples on the extracted slice and bias
+     - 17
+   * - its planted mirror fault, LVS
+     - 1
+
+The remaining 6 s of the run, found by difference, build the control
+netlist, both layouts and the generated files and set up the tests'
+virtual environment.
+
+The macro configuration's benches run side by side on the eight cores,
+and the pattern and read runs at the cold corners finish last. Faults aim
+at the headroom bench and at LVS, never at the pattern or read bench,
+which keeps the whole run near 23 minutes.
