@@ -134,3 +134,74 @@ chain adds 0.014 pJ, the control logic 0.006 pJ, and vpre and the row
 decoder 0.003 pJ each. The 0.16 pJ is therefore held by no consumer
 outside the blocks. It is the widening's cost, mostly in the amplifier
 tails, plus rounding, and the first cut has nothing left over.
+
+2. Repaired read path
+=====================
+
+2.1 Measurement
+---------------
+
+The repaired read path was measured by ``make energy`` on the design as
+built, with the drawn and extracted slice in the schematic array, as every
+macro bench of ``signoff/fessa.toml`` now simulates it. The read bench now
+gives each read its own figure, energy_zeros_pj and energy_ones_pj, over
+the cycles of the read of zeros at 60 ns and the read of ones at 100 ns,
+and read_energy is the larger of the two. Both windows hold the next
+access's address change. The log of the run is in
+``build/work/energy/sim``.
+
+2.2 Breakdown at tt
+-------------------
+
+The table gives the repaired read path's figures for each budget line of
+the architecture (fessa architecture, section 6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Budget line
+     - Read of zeros (pJ)
+     - Read of ones (pJ)
+     - Budget (pJ)
+   * - bitlines from vpre
+     - 0.560
+     - 0.517
+     - 0.25
+   * - amplifiers, output latches, drivers and q loads
+     - 2.714
+     - 3.690
+     - 0.85
+   * - control latches, col and row lines, clock, enables
+     - 1.481
+     - 1.518
+     - 0.50
+   * - delay chain and pre_n driver
+     - 0.748
+     - 0.747
+     - 0.40
+   * - predecode, decode, wordline
+     - 0.400
+     - 0.317
+     - 0.35
+   * - bias
+     - 0.099
+     - 0.099
+     - 0.10
+   * - total, energy_zeros_pj and energy_ones_pj
+     - 6.002
+     - 6.889
+     - 2.60
+
+The meters add up to the bench's own figures within 0.001 pJ. Against the
+first cut, the bitline line fell by 0.09 to 0.13 pJ, because the wordline
+now closes at split_tap, but the bitline still falls to about 0.3 V,
+since the cells discharge it within the 0.35 ns that the wordline stays
+open. The slice line rose by 0.6 to 1.4 pJ. The amplifier's tail and
+second stage now run together about 40 uA a slice from the clock edge to
+amp_end, about 2.7 ns at tt, because the sense pulse that covers the drawn
+slice at ff is 1.35 ns long at tt, and the extracted slice adds 159 fF of
+wiring on nets that switch every read. Of the slice line, the q loads take
+0.009 pJ in the read of zeros and 0.319 pJ in the read of ones. In the
+control logic, sa_en's buf_4 takes 0.38 to 0.42 pJ, because sa_en now
+also drives the equalizers of the eight amplifiers, amp_en's buf_4 takes
+0.25 pJ and col_n's buf_2 0.24 pJ.

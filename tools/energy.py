@@ -194,9 +194,10 @@ def report(values, meters):
         if (kinds[key], key[1]) not in [(cell, supply) for _, cell, supply in LINES]:
             row(f"{kinds[key]} from {key[1]}, no budget line", blocks[key])
     whole = total(list(blocks.values()))
-    bench = [values["energy_pj"], values["energy_ones_pj"]]
+    # The read bench gives each read its own figure and energy_pj as the larger.
+    bench = [values.get("energy_zeros_pj", values["energy_pj"]), values["energy_ones_pj"]]
     row("sum of the block meters", whole)
-    row("energy_pj and energy_ones_pj of the read bench", bench)
+    row("energy of each read in the read bench", bench)
     row("held by no meter", [part - meter for part, meter in zip(bench, whole)])
 
     # between the rails
