@@ -194,9 +194,9 @@ the architecture (fessa architecture, section 6).
 
 The meters add up to the bench's own figures within 0.001 pJ. Against the
 first cut, the bitline line fell by 0.09 to 0.13 pJ, because the wordline
-now closes at split_tap, but the bitline still falls to about 0.3 V,
-since the cells discharge it within the 0.35 ns that the wordline stays
-open. The slice line rose by 0.6 to 1.4 pJ. The amplifier's tail and
+now closes at split_tap, but the selected bitline still falls to about
+0.3 V (bitline_low in the read bench), because the cells discharge it
+quickly while the far wordline is open. The slice line rose by 0.6 to 1.4 pJ. The amplifier's tail and
 second stage now run together about 40 uA a slice from the clock edge to
 amp_end, about 2.7 ns at tt, because the sense pulse that covers the drawn
 slice at ff is 1.35 ns long at tt, and the extracted slice adds 159 fF of
