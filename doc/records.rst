@@ -21,7 +21,9 @@ a case that the sign-off rows do not.
 ``benches/harness.inc``. ``benches/records.toml`` runs them through
 ``signoff sim`` with the locked corners, and ``make reset-write`` and
 ``make power-up`` run each at tt and ss. Every figure below comes from a
-run on schematic netlists, and the command above each table made it.
+run on schematic netlists, made before ``benches/records.toml`` gave the
+drawn slice its layout key, and the command above each table made it.
+The same commands now simulate the extracted slice.
 
 2. Reset during a write
 =======================
