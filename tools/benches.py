@@ -55,6 +55,7 @@ class Stimulus:
 
     def read(self, address):
         self.accesses.append(("read", address, None))
+        return len(self.accesses) - 1
 
     def idle(self):
         self.accesses.append(("idle", None, None))
@@ -166,22 +167,22 @@ def read_stimulus():
     """The first read after reset, then reads that follow a write of the opposite
     data and a read of another row and column, then a read after idle cycles."""
     stimulus = Stimulus(clock_stop_ns=IDLE_WINDOW_NS)
-    stimulus.read(FIRST_WORD)
+    first = stimulus.read(FIRST_WORD)
     stimulus.write(NEAR_WORD, 0xFF)
     stimulus.write(FAR_WORD, 0xFF)
     stimulus.write(FAR_WORD, 0x00)
     stimulus.read(NEAR_WORD)
-    stimulus.read(FAR_WORD)
+    zeros = stimulus.read(FAR_WORD)
     stimulus.write(NEAR_WORD, 0x00)
     stimulus.write(FAR_WORD, 0xFF)
     stimulus.read(NEAR_WORD)
-    stimulus.read(FAR_WORD)
+    ones = stimulus.read(FAR_WORD)
     stimulus.write(FIRST_WORD, 0x00)
     for _ in range(IDLE_CYCLES):
         stimulus.idle()
-    stimulus.read(FIRST_WORD)
-    reads = {"first": (0, FIRST_WORD, "ones"), "zeros": (5, FAR_WORD, "zeros"), "ones": (9, FAR_WORD, "ones"),
-             "idle": (11 + IDLE_CYCLES, FIRST_WORD, "zeros")}
+    idle = stimulus.read(FIRST_WORD)
+    reads = {"first": (first, FIRST_WORD, "ones"), "zeros": (zeros, FAR_WORD, "zeros"), "ones": (ones, FAR_WORD, "ones"),
+             "idle": (idle, FIRST_WORD, "zeros")}
     return stimulus, reads
 
 
@@ -193,7 +194,7 @@ def read():
     lines += ["* stimulus", *stimulus.sources(), "", ".param half={vdd/2}", ""]
 
     for name, (cycle, address, data) in reads.items():
-        start, stop = edge(cycle) - 1, edge(cycle + 1)
+        start = edge(cycle) - 1
         polarity, threshold = ("rise", "0.9*vdd") if data == "ones" else ("fall", "0.1*vdd")
         lines.append(f"* read {name}, {data} from word {address}, clock edge at {edge(cycle):g} ns")
 
@@ -239,9 +240,9 @@ def read():
         lines.append("")
 
     # idle current with the clock stopped low
-    idle_start = stimulus.end_ns + IDLE_WINDOW_NS / 2
+    idle_start = stimulus.end_ns + stimulus.clock_stop_ns / 2
     lines.append("* idle, clock stopped low")
-    lines.append(f".meas tran idle_current avg i(Vdd) from={idle_start:g}n to={stimulus.end_ns + IDLE_WINDOW_NS:g}n")
+    lines.append(f".meas tran idle_current avg i(Vdd) from={idle_start:g}n to={stimulus.end_ns + stimulus.clock_stop_ns:g}n")
     lines.append("")
 
     def over(template, names, combine="min"):
@@ -271,7 +272,7 @@ def read():
     lines.append(".meas tran sa_en_to_amp_en_ns param='1e9*" + over("(t_amp_en_low_{data}-t_sa_en_low_{data})", reads) + "'")
     lines.append(".meas tran sa_en_to_pre_n_ns param='1e9*" + over("(t_pre_n_low_{data}-t_sa_en_low_{data})", reads) + "'")
     lines.append(".meas tran wordline_to_pre_n_ns param='1e9*" + over("(t_pre_n_low_{data}-t_wordline_low_{data})", reads) + "'")
-    lines += ["", f".tran 20p {stimulus.end_ns + IDLE_WINDOW_NS:g}n", "", ".end", ""]
+    lines += ["", f".tran 20p {stimulus.end_ns + stimulus.clock_stop_ns:g}n", "", ".end", ""]
     return "\n".join(lines)
 
 
