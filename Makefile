@@ -10,7 +10,7 @@ export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists benches tests pattern energy signoff check check-generated clean
-.PHONY: reset-write power-up crossings layout layout-plot
+.PHONY: reset-write power-up crossings layout layout-plot model-parameters model-records plots flow
 
 all: ctrl layout
 
@@ -47,6 +47,24 @@ pattern: all
 
 energy: all
 	$(PYTHON) tools/energy.py .
+
+# The committed model parameters come from the model bench at tt
+model-parameters: all
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model_parameters
+	cp build/model_parameters/spec/model/tt/fessa_model_parameters.svh model/
+
+model-records:
+	$(PYTHON) tools/model_records.py
+
+flow: ctrl
+	$(PYTHON) tools/flow.py
+
+PLOT_RUN ?= build/signoff/fessa
+plots:
+	$(PYTHON) tools/plots.py access $(PLOT_RUN)
+	$(PYTHON) tools/plots.py offset $(PLOT_RUN)
+	$(PYTHON) tools/plots.py waves build/work/noise/waves_tt
+	$(PYTHON) tools/plots.py energy build/work/energy/sim
 
 reset-write: all
 	status=0; for corner in tt ss; do $(SIGNOFF) sim benches/records.toml reset_write --corner $$corner --out build/records/reset_write_$$corner || status=1; done; exit $$status

@@ -113,6 +113,7 @@ let sae_to_wl_pulse_ns   = 1e9*(t_wl_f - t_sae_f)
 let wl_pulse_to_pre_n_ns = 1e9*(t_pre_f - t_wl_f)
 let sae_to_pre_n_ns      = 1e9*(t_pre_f - t_sae_f)
 let pre_n_to_wl_pulse_ns = 1e9*(t_wl_r - t_pre_r)
+let wl_pulse_to_sae_ns   = 1e9*(t_sae_r - t_wl_r)
 let sae_width_ns         = 1e9*(t_sae_f - t_sae_r)
 let energy_pj            = -1e12*supply*charge
 
@@ -138,6 +139,7 @@ echo sae_to_wl_pulse_ns = $&sae_to_wl_pulse_ns
 echo wl_pulse_to_pre_n_ns = $&wl_pulse_to_pre_n_ns
 echo sae_to_pre_n_ns = $&sae_to_pre_n_ns
 echo pre_n_to_wl_pulse_ns = $&pre_n_to_wl_pulse_ns
+echo wl_pulse_to_sae_ns = $&wl_pulse_to_sae_ns
 echo sae_width_ns = $&sae_width_ns
 echo glitch_mv = $&glitch_mv
 echo energy_pj = $&energy_pj

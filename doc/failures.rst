@@ -7,8 +7,10 @@ fessa design failures
 =====================
 
 Each entry gives a failure met while designing, its cause and its fix. The
-blocks are in the order of the signal path. Every figure here comes from
-an ngspice run on schematic netlists, and each entry names its bench.
+blocks are in the order of the signal path. The figures of sections 1 to 6
+come from ngspice runs on schematic netlists, those of sections 7 to 9
+from runs with the drawn and extracted slice, and those of section 10 from
+the stock flow's OpenSTA reports. Each entry names its bench.
 Figures of a block's own bench (timing, rowdec, headroom) are from
 ``signoff sim signoff/fessa.toml BENCH --corner C``. Figures of the
 amplifier before it was placed in the macro are from a stand-alone
@@ -349,3 +351,69 @@ amplifier deck with its bias, outside the committed benches.
    3.2 to a 3.8 um channel. Tried on the extracted netlist with the
    devices resized in place, these changes gave four of four decisions
    with 0.23 ns of margin or more at every corner.
+
+8. Model
+========
+
+8.1 Small splits beyond the resolve window
+   The model bench's first amplifier run held splits of 5 to 640 mV for
+   3 ns and found no decision for a one at 5 mV at tt, and none for a zero
+   at 10 mV at ff, so the bench stopped on a failed measure. The amplifier
+   carries a dynamic offset of about 10 mV, toward zeros at tt and toward
+   ones at ff, which the DC offset bench does not see. The window is now
+   4 ns, the splits run from 10 to 960 mV, and a point that does not
+   resolve is written as the window itself, so the model fails a read
+   there instead of the bench failing the run.
+
+8.2 Slow precharge of a written split
+   The model first treated the bitlines as restored after a fixed
+   precharge time, read as the time for a written split to fall below
+   5 mV. That took 3.0 ns at tt, longer than the column run's first 3 ns
+   window, and at an 8 ns clock period every read came out unknown. The
+   precharge PMOS (0.42 by 0.35 um lvt) restore a full-swing bitline with a
+   time constant of about 0.54 ns, so the model now lets each column's
+   split decay with that constant while pre_n is low and adds what is left
+   to the next read of the column.
+
+8.3 Sense pulse opened with the wordline
+   Run on a copy with the planted fault that takes sae_pulse from the
+   wordline's tap, the model bench measured sae_pulse at 0.078 ns in place
+   of 0.922 ns, the model's sense time fell below zero, and its reads
+   decided on the amplifier offsets alone. The fault is caught by the
+   timing bench's row order_wordline_tap_to_sae, which the design meets
+   with 0.58 ns at ff against its 0.5 ns.
+
+9. Noise
+========
+
+9.1 Noise line of the offset budget understated
+   The offset budget gives noise 2 mV as six times 0.3 mV rms, which holds
+   for noise in the amplifier's own band (0.16 mV rms at tt in the noise
+   bench). The first stage decides within about 0.4 ns of sa_en, far
+   inside its 15 ns time constant, so its white floor of 25 to 36 nV per
+   root hertz reaches the input over about 1.25 GHz. That gives 0.9 to
+   1.3 mV rms, or 5.4 to 7.6 mV at six sigma, against the 2 mV line. The
+   split needed at the 8 mV limit then rises from 54 to about 60 mV, which
+   the split at sense (533 mV at worst) covers. The budget is not changed,
+   and the datasheet states both estimates.
+
+10. Control flow
+================
+
+10.1 Clock tree builder stopped on the kept latches
+   The stock flow's tree builder tried to buffer clk and stopped with
+   ODB-0370 on a latch that the flow may not touch. The clock is hidden
+   from the tree builder and declared again before timing repair, so clk
+   reaches the latches from its driver, as in the transistor benches.
+
+10.2 Hold of the data latches
+   The data latches close one gate after clk rises, through the we gate,
+   0.33 ns after the edge at the slow corner. With no hold time on the
+   inputs the flow saw -0.41 ns at slow and -0.14 ns at fast, and could not
+   add buffers to cells that it must keep. The inputs now carry a hold
+   time of 0.5 ns after the rising edge, which the pin table states.
+
+10.3 Die too large for the chain's bounds
+   On a 60 um die the routed wires added 121 ps to wl_pulse to wl_en at
+   the slow corner and left 38 ps of its bound. The die is now the
+   smallest that the kit grid's straps fit, 45.54 by 43.52 um.

@@ -1,0 +1,13 @@
+# ----------------------------------------------------------------------------
+# post_cts.tcl  timing repair against the built clock tree
+# ----------------------------------------------------------------------------
+
+# SDC_FILE is cleared by this stage, so the path comes as FLOW_SDC
+set ::clock_tree_built 1
+read_sdc $::env(FLOW_SDC)
+set_propagated_clock [all_clocks]
+
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
