@@ -86,13 +86,19 @@ limit was eased by any fix.
      - rst_n clears the output latch and gates wl_en, wd_en and amp_en,
        and the address latches clear only once wl_en is low.
      - the reset-during-write deck of the records document, which found
-       the row latches clearing before wl_en fell and covers the fix;
-       the Icarus reset test comes with the model
+       the row latches clearing before wl_en fell and covers the fix, and
+       the Icarus reset test of the model with q included, row
+       logic_reset, 0 unknown bits in ``signoff sim signoff/fessa.toml
+       reset --corner tt``
    * - R11
      - The planted split fault still met the split row.
      - medium
      - The fault takes sae_pulse from the wl_pulse tap.
-     - later, with the model and its planted fault
+     - the planted fault's patch, caught by the timing bench's row
+       order_wordline_tap_to_sae at every corner in the fault run of
+       ``signoff/fessa.toml`` (-0.06 ns at ss in ``signoff sim`` of a
+       patched copy), and the model's sense time, which falls from 0.70
+       to -0.18 ns in the model bench on that copy
    * - R12
      - With vdd at 0 and vpre at 1.2 V the PMOS junctions forward-bias.
      - low

@@ -79,3 +79,31 @@ The macro configuration's benches run side by side on the eight cores,
 and the pattern and read runs at the cold corners finish last. Faults aim
 at the headroom bench and at LVS, never at the pattern or read bench,
 which keeps the whole run near 23 minutes.
+
+3. Benches of the model, logic and flow
+=======================================
+
+The model, logic, reset, flow and noise benches and the two planted
+faults that come with them were added after the run above. Each was timed
+alone while the project was being built, and the table gives those
+times. The model bench runs at tt alone, because its row is at tt, and
+runs three ngspice processes at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Wall (s)
+     - Run
+   * - model, five block runs, the transistor read and Icarus
+     - 99
+     - ``make model-parameters``
+   * - flow, the stock flow on one thread and OpenSTA at two corners
+     - 55
+     - ``signoff sim signoff/fessa.toml flow --corner tt``
+   * - logic and reset, Icarus
+     - under 5
+     - ``signoff sim signoff/fessa.toml logic reset --corner tt``
+
+The whole run with these benches is timed by the next clean-clone run of
+``.ci/run``.
