@@ -237,13 +237,13 @@ edges, clk by a clkbuf_4, and each q loaded by a buf_2 input and 10 fF.
      - 85
      - typical
 
-Unless a figure names another run, the macro figures come from the
-clean-clone run of ``.ci/run`` at commit 87f9565, whose figures equal
-those of the runs at 52fa94a and a606f27. The circuits have not changed
-since, and of their benches only the timing bench has gained a figure.
-Those figures come from the transistors, with the drawn and extracted
-slice (capacitance only) in the schematic array and every other block as
-its schematic.
+Unless a figure names another run, the figures come from the
+clean-clone run of ``.ci/run`` at commit cf8daf8, whose transistor figures
+equal those of the earlier runs at 52fa94a, a606f27 and 87f9565, from
+which the plots of access and offset were made. The transistor figures
+come from the transistors, with the drawn and extracted slice
+(capacitance only) in the schematic array and every other block as its
+schematic.
 
 5.2 Read and write
 ------------------

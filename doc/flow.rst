@@ -197,7 +197,8 @@ run. A latch that borrows time reports zero slack at its opening edge, so
 its setup slack is the borrow left before its closing edge. The derate is
 measured as the change of the sa_en driver's own delay when the derate is
 removed. The bench also writes ``netlist_differences.txt``, which compares
-``6_final.v`` with ``build/ctrl/fessa_ctrl.v`` cell by cell and pin by pin.
+``6_final.v`` with ``build/ctrl/fessa_ctrl.v`` cell by cell and pin by pin,
+and prints the count of differences as netlist_differences.
 It exits non-zero when the flow fails, a result or report is missing, or a
 figure is not printed.
 

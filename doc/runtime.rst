@@ -84,10 +84,10 @@ which keeps the whole run near 23 minutes.
 =======================================
 
 The model, logic, reset, flow and noise benches and the two planted
-faults that come with them were added after the run above. Each was timed
-alone while the project was being built, and the table gives those
-times. The model bench runs at tt alone, because its row is at tt, and
-runs three ngspice processes at once.
+faults that come with them were added after the run above. Each was first
+timed alone, as the table gives. The model bench runs at tt alone,
+because its row is at tt, and runs three ngspice processes at once. The
+noise bench carries no row, so sign-off does not run it.
 
 .. list-table::
    :header-rows: 1
@@ -105,5 +105,22 @@ runs three ngspice processes at once.
      - under 5
      - ``signoff sim signoff/fessa.toml logic reset --corner tt``
 
-The whole run with these benches is timed by the next clean-clone run of
-``.ci/run``.
+The clean-clone run of ``.ci/run`` at commit cf8daf8, with these benches,
+took 1341 s of wall time and 6823 s of CPU (6737 s user and 86 s system),
+on the same eight cores with an empty HOME. The table gives its jobs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Job
+     - Wall (s)
+   * - tests of the offset tool and the model bench
+     - 85
+   * - ``signoff run signoff/fessa.toml``, every bench at its corners
+     - 1216
+   * - its three planted faults, the headroom and timing benches at five
+       corners and the logic bench
+     - 14
+   * - ``signoff run signoff/slice.toml``, DRC, LVS, extraction, offset
+       and its planted fault
+     - 23

@@ -109,6 +109,7 @@ def compare_netlists(simulated, routed, work):
             lines.append(f"{name}: {before.get(name, 'absent')} -> {after.get(name, 'absent')}")
     summary = f"{len(before)} simulated cells, {len(after)} routed cells, {len(lines)} differences"
     (work / "netlist_differences.txt").write_text("\n".join([summary] + lines) + "\n")
+    return len(lines)
 
 
 # ============================================================================
@@ -128,7 +129,7 @@ def main():
     for name in ("6_final.odb", "6_final.spef", "6_final.v"):
         require(results / name)
 
-    compare_netlists(ROOT / "build/ctrl/fessa_ctrl.v", results / "6_final.v", work)
+    differences = compare_netlists(ROOT / "build/ctrl/fessa_ctrl.v", results / "6_final.v", work)
 
     violations = route_violations(reports, logs)
     timing = {corner: run_sta(corner, results, work) for corner in CORNERS}
@@ -138,6 +139,7 @@ def main():
     derate = min(min(figures["late_derate_pct"], figures["early_derate_pct"]) for figures in timing.values())
     violations += int(timing["slow"]["antenna_violations"])
 
+    print(f"netlist_differences = {differences}")
     print(f"route_violations = {violations}")
     print(f"derate_pct = {round(derate, 2):.2f}")
     for corner in CORNERS:
