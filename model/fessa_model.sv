@@ -289,22 +289,18 @@ module fessa_model #(
     // split it finds then. The latch follows while sa_en is high, so a
     // decision later than the fall of sa_en leaves q unknown.
 
-    integer  read_sequence;
-    realtime sense_ns;
-    real     sense_split_mv [0:7];
+    integer read_sequence;
+    real    sense_split_mv [0:7];
 
     initial begin
         read_sequence = 0;
-        sense_ns      = 0.0;
         q             = '0;
     end
 
-    always @(posedge sa_en) begin
+    always @(posedge sa_en)
         read_sequence = read_sequence + 1;
-        sense_ns      = $realtime;
-    end
 
-    always @(rst_n or sa_en)
+    always @(rst_n)
         if (!rst_n)
             q = '0;
 

@@ -244,12 +244,12 @@ class Measures:
         self.lines += [f"let {name} = -1",
                        f"meas tran {name} when {node}={level:.6g} {direction}=1 td={after_ns:.6g}n"]
 
-    def find(self, name, node, at_name):
+    def find(self, name, node, at_ns):
         self.names.append(name)
-        self.lines += [f"let {name} = -1", f"meas tran {name} find {node} at=$&{at_name}"]
+        self.lines += [f"let {name} = -1", f"meas tran {name} find {node} at={at_ns:g}n"]
 
-    def text(self, stop_ns, step_ps=10):
-        body = [".control", "set num_threads=1", f"tran {step_ps}p {stop_ns:g}n"] + self.lines
+    def text(self, stop_ns, step_ps=10, vectors=()):
+        body = [".control", "set num_threads=1", f"tran {step_ps}p {stop_ns:g}n"] + list(vectors) + self.lines
         body += [f"echo {name} = $&{name}" for name in self.names]
         return "\n".join(body + ["quit", ".endc", "", ".end", ""])
 
@@ -323,7 +323,6 @@ def control_run(folder, header, netlist, vdd):
     m.when("t_amp_en_fall", "v(amp_en)", half, "fall", read_ns)
     m.when("t_sa_en_rise", "v(sa_en)", half, "rise", read_ns)
     m.when("t_sa_en_fall", "v(sa_en)", half, "fall", read_ns)
-    m.when("t_write_clk", "v(clk)", half, "rise", write_ns)
     m.when("t_write_wl_pulse_rise", "v(wl_pulse)", half, "rise", write_ns)
     m.when("t_write_wl_pulse_fall", "v(wl_pulse)", half, "fall", write_ns)
     m.when("t_wd_en_rise", "v(wd_en)", half, "rise", write_ns)
@@ -412,12 +411,10 @@ def column_run(folder, header, netlist, vdd, vpre, control):
             stored = 0 if (r == 15 and c == 0) else 1
             text += (f".ic v(xcell{r}_{c}.q)={'{vdd}' if stored else 0} "
                      f"v(xcell{r}_{c}.qb)={0 if stored else '{vdd}'}\n")
-    text += (".ic v(bl0)={vpre} v(blb0)={vpre} v(bl1)={vpre} v(blb1)={vpre}\n"
-             "\n.control\nset num_threads=1\n"
-             f"tran 5p {RESTORE_START_NS + RESTORE_WINDOW_NS:g}n\n"
-             "let bitline_split = v(blb0) - v(bl0)\n"
-             "let data_line_split = v(xslice.dlb) - v(xslice.dl)\n"
-             "let cell_split = v(xcell15_0.q) - v(xcell15_0.qb)\n")
+    text += ".ic v(bl0)={vpre} v(blb0)={vpre} v(bl1)={vpre} v(blb1)={vpre}\n"
+    vectors = ["let bitline_split = v(blb0) - v(bl0)",
+               "let data_line_split = v(xslice.dlb) - v(xslice.dl)",
+               "let cell_split = v(xcell15_0.q) - v(xcell15_0.qb)"]
     m = Measures()
     m.when("t_wordline", "v(wl15)", half, "rise", COLUMN_WORDLINE_NS - 0.1)
     m.when("t_split_low", "bitline_split", SPLIT_LOW_MV / 1e3, "rise", COLUMN_WORDLINE_NS - 0.1)
@@ -428,18 +425,12 @@ def column_run(folder, header, netlist, vdd, vpre, control):
     m.when("t_cell_flip", "cell_split", 0.0, "rise", WRITE_WORDLINE_NS - 0.1)
     m.when("t_restore_high", "bitline_split", -RESTORE_HIGH_MV / 1e3, "rise", RESTORE_START_NS - 0.1)
     m.when("t_restore_low", "bitline_split", -RESTORE_LOW_MV / 1e3, "rise", RESTORE_START_NS - 0.1)
-    probe_before, probe_after = PROBE_START_NS - 0.05, PROBE_START_NS + PROBE_WIDTH_NS + 0.05
-    lines = m.lines + [
-        "let v_probe_before = -1", "let v_probe_after = -1",
-        f"meas tran v_probe_before find v(bl0) at={probe_before:g}n",
-        f"meas tran v_probe_after find v(bl0) at={probe_after:g}n",
-    ]
-    names = m.names + ["v_probe_before", "v_probe_after"]
-    text += "\n".join(lines) + "\n" + "".join(f"echo {name} = $&{name}\n" for name in names)
-    text += "quit\n.endc\n\n.end\n"
+    m.find("v_probe_before", "v(bl0)", PROBE_START_NS - 0.05)
+    m.find("v_probe_after", "v(bl0)", PROBE_START_NS + PROBE_WIDTH_NS + 0.05)
+    text += "\n" + m.text(RESTORE_START_NS + RESTORE_WINDOW_NS, 5, vectors)
 
     t = simulate(folder, "column", text)
-    require(t, names, "column")
+    require(t, m.names, "column")
     slope_mv_per_ns = (SPLIT_HIGH_MV - SPLIT_LOW_MV) / (1e9 * (t["t_split_high"] - t["t_split_low"]))
     drop_v = t["v_probe_before"] - t["v_probe_after"]
     if drop_v <= 0:
