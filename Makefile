@@ -97,10 +97,10 @@ BIAS_GDS       := build/layout/fessa_bias.gds
 
 layout: $(SLICE_GDS) $(BIAS_GDS)
 
-$(SLICE_GDS): layout/slice.py
+$(SLICE_GDS): layout/slice.py layout/draw.py
 	$(KLAYOUT_PYTHON) layout/slice.py $@
 
-$(BIAS_GDS): layout/bias.py
+$(BIAS_GDS): layout/bias.py layout/draw.py
 	$(KLAYOUT_PYTHON) layout/bias.py $@
 
 layout-plot: doc/slice_layout.png

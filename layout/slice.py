@@ -2,10 +2,14 @@
 # slice.py  hand-drawn layout of the fessa_slice column slice
 # ----------------------------------------------------------------------------
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
+
+from draw import (CUTS, DIFF_SPACE, EDGE, IMPLANT, IMPLANT_EDGE, LABELS, LI_ROW, LVT_ENCLOSE, M1_ROW, NPC_PAD, PAD,
+                  RAIL, REGION, STRAP, TAP_HEIGHT, TRACK, VIA_PAD, box, gate_link, gate_pad, gate_pads, implant, label,
+                  li_bar, li_join, new_layout, nm, pad_x, pad_x_of, rail, row_metal, shapes, snap, stack, strap, strip,
+                  to_rail, units, wire)
 
 # ============================================================================
 # Device sizes, equal to the schematics (um)
@@ -151,255 +155,27 @@ LATCH_PROBE     = "xsa_latch_in"
 # Rules of the kit (um)
 # ============================================================================
 
-GRID            = 0.005
-LICON           = 0.17
-LICON_PITCH     = 0.34
-MCON            = 0.17
-MCON_PITCH      = 0.36
-REGION          = 0.30
-DIFF_ENCLOSE    = 0.06
-MCON_ENCLOSE    = 0.06
-VIA_PAD         = 0.16
-TAP_ENCLOSE     = 0.12
-LI_ENCLOSE      = 0.08
-LI_ROW          = 0.19
-LI_WIDTH        = 0.17
-M1_ROW          = 0.29
-ENDCAP          = 0.15
-PAD_OFFSET      = 0.30
-PAD             = 0.33
-NPC_PAD         = 0.37
-DIFF_SPACE      = 0.30
-TAP_HEIGHT      = 0.41
-TAP_INSET       = 0.30
-IMPLANT         = 0.125
-IMPLANT_EDGE    = 0.19
 WELL_ENCLOSE    = 0.18
 WELL_SPACE      = 0.34
 WELL_TAP        = 0.13
 WELL_INSET      = 0.635
-LVT_ENCLOSE     = 0.18
-RAIL            = 0.48
-STRAP           = 0.29
-TRACK           = 0.28
 NARROW_TRACK    = 0.14
 M3_TRACK        = 0.30
 M1_SPACE        = 0.14
 NPC_SPACE       = 0.27
 IMPLANT_SPACE   = 0.38
 LVT_SPACE       = 0.38
-EDGE            = 0.07
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "li": (67, 20),
-    "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20), "via2": (69, 44),
-    "m3": (70, 20), "boundary": (235, 4),
-}
-LABELS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5)}
-
-# Cut size, then the pads below and above it as (layer, half width, half
-# height). A via's pads are 0.085 over it on two opposite sides only, which
-# the rule allows, so that they fit rows and tracks.
-CUTS = {
-    "mcon": (0.17, ("li", 0.12, 0.12), ("m1", 0.145, 0.145)),
-    "via":  (0.15, ("m1", 0.16, 0.13), ("m2", 0.14, 0.16)),
-    "via2": (0.20, ("m2", 0.185, 0.185), ("m3", 0.25, 0.25)),
-}
-LEVELS = ("li", "m1", "m2", "m3")
-
-LAYOUT = db.Layout()
-LAYOUT.dbu = 0.001
+LAYOUT = new_layout()
 
 # ============================================================================
-# Drawing functions
+# Cell edges
 # ============================================================================
-
-
-def nm(value):
-    return int(round(value / GRID)) * 5
-
-
-def snap(value):
-    return nm(value) / 1000
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    shape = db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1)))
-    cell.shapes(LAYOUT.layer(*LAYERS[layer])).insert(shape)
-
-
-def square(cell, layer, x, y, half):
-    box(cell, layer, x - half, y - half, x + half, y + half)
-
-
-def wire(cell, layer, x0, y0, x1, y1, width):
-    if x0 == x1:
-        box(cell, layer, x0 - width / 2, y0, x0 + width / 2, y1)
-    else:
-        box(cell, layer, x0, y0 - width / 2, x1, y0 + width / 2)
-
-
-def stack(cell, x, y, low, high):
-    for cut in ("mcon", "via", "via2")[LEVELS.index(low):LEVELS.index(high)]:
-        size, *pads = CUTS[cut]
-        square(cell, cut, x, y, size / 2)
-        for layer, half_x, half_y in pads:
-            box(cell, layer, x - half_x, y - half_y, x + half_x, y + half_y)
-
-
-def label(cell, layer, x, y, text):
-    cell.shapes(LAYOUT.layer(*LABELS[layer])).insert(db.Text(text, nm(x), nm(y)))
-
-
-@dataclass
-class Strip:
-    x0: float
-    x1: float
-    top: float
-    bottom: float
-    rows: list
-    gates: list
-    li: tuple
-
-
-def contacts(cell, x0, x1, y, enclose):
-    count = int((x1 - x0 - 2 * enclose - LICON) / LICON_PITCH + 1e-6) + 1
-    start = snap((x0 + x1) / 2 - (LICON + (count - 1) * LICON_PITCH) / 2)
-    for index in range(count):
-        left = start + index * LICON_PITCH
-        box(cell, "licon", left, y - LICON / 2, left + LICON, y + LICON / 2)
-    return start - LI_ENCLOSE, start + (count - 1) * LICON_PITCH + LICON + LI_ENCLOSE
-
-
-def strip(cell, kind, x, top, width, length, regions, lvt=False):
-    """Diffusion along y with a contacted row for each net and a poly gate between rows."""
-    x0, x1 = x - width / 2, x + width / 2
-    rows, gates, y, li = [], [], top, None
-    for index, net in enumerate(regions):
-        rows.append(y - REGION / 2)
-        if net is not None:
-            li = contacts(cell, x0, x1, y - REGION / 2, DIFF_ENCLOSE)
-            box(cell, "li", li[0], y - REGION / 2 - LI_ROW / 2, li[1], y - REGION / 2 + LI_ROW / 2)
-        y -= REGION
-        if index < len(regions) - 1:
-            gates.append(y - length / 2)
-            box(cell, "poly", x0 - ENDCAP, y - length, x1 + ENDCAP, y)
-            y -= length
-    box(cell, "diff", x0, y, x1, top)
-    box(cell, "psdm" if kind == "p" else "nsdm", x0 - IMPLANT, y - IMPLANT, x1 + IMPLANT, top + IMPLANT)
-    if lvt:
-        box(cell, "lvtn", x0 - LVT_ENCLOSE, y - LVT_ENCLOSE, x1 + LVT_ENCLOSE, top + LVT_ENCLOSE)
-    return Strip(x0, x1, top, y, rows, gates, li)
-
-
-def pad_x(device, side):
-    reach = PAD_OFFSET + LICON / 2
-    return device.x0 - reach if side == "left" else device.x1 + reach
-
-
-def pad_x_of(x, width, side):
-    """pad_x of a strip not yet drawn, from its centre and width."""
-    reach = width / 2 + PAD_OFFSET + LICON / 2
-    return x - reach if side == "left" else x + reach
-
-
-def gate_pad(cell, device, index, x, length, npc=True):
-    """Poly from the gate's end out to a contact at x, with its li pad."""
-    y = device.gates[index]
-    edge = device.x0 - ENDCAP if x < device.x0 else device.x1 + ENDCAP
-    box(cell, "poly", edge, y - length / 2, x + (PAD / 2 if x > edge else -PAD / 2), y + length / 2)
-    square(cell, "poly", x, y, PAD / 2)
-    square(cell, "licon", x, y, LICON / 2)
-    square(cell, "li", x, y, PAD / 2)
-    if npc:
-        square(cell, "npc", x, y, NPC_PAD / 2)
-    return y
-
-
-def gate_link(cell, left, right, index, length):
-    y = left.gates[index]
-    box(cell, "poly", left.x1, y - length / 2, right.x0, y + length / 2)
-
-
-def li_bar(cell, x, y0, y1):
-    """A vertical li bar whose ends cover the rows or pads that it joins."""
-    box(cell, "li", x - LI_WIDTH / 2, min(y0, y1) - LI_ROW / 2, x + LI_WIDTH / 2, max(y0, y1) + LI_ROW / 2)
-
-
-def li_join(cell, device, index, x):
-    """li from a contacted row out over the bar at x."""
-    y = device.rows[index]
-    if x < device.x0:
-        box(cell, "li", x - LI_WIDTH / 2, y - LI_ROW / 2, device.li[0], y + LI_ROW / 2)
-    else:
-        box(cell, "li", device.li[1], y - LI_ROW / 2, x + LI_WIDTH / 2, y + LI_ROW / 2)
-
-
-def mcons(cell, low, high, y):
-    if high - low < MCON:
-        return
-    count = int((high - low - MCON) / MCON_PITCH + 1e-6) + 1
-    start = snap((low + high) / 2 - (MCON + (count - 1) * MCON_PITCH) / 2)
-    for index in range(count):
-        left = start + index * MCON_PITCH
-        box(cell, "mcon", left, y - MCON / 2, left + MCON, y + MCON / 2)
-
-
-def row_metal(cell, device, index, x0=None, x1=None, track=None):
-    """Metal 1 along a contacted row, mcons where it lies on the row's li, and a via to a track."""
-    y = device.rows[index]
-    x0 = device.li[0] if x0 is None else x0
-    x1 = device.li[1] if x1 is None else x1
-    if track is not None:
-        x0, x1 = min(x0, track - VIA_PAD), max(x1, track + VIA_PAD)
-    box(cell, "m1", x0, y - M1_ROW / 2, x1, y + M1_ROW / 2)
-    mcons(cell, max(x0 + MCON_ENCLOSE, device.li[0]), min(x1 - MCON_ENCLOSE, device.li[1]), y)
-    if track is not None:
-        stack(cell, track, y, "m1", "m2")
-    return y
-
-
-def to_rail(cell, device, index, rail_y):
-    """Metal 1 from a contacted row straight onto the rail beside it."""
-    y = row_metal(cell, device, index)
-    box(cell, "m1", device.li[0], y, device.li[1], rail_y)
-
-
-def tap_row(cell, kind, x0, x1, y, width):
-    """Tap along a rail. Its implant runs to both edges, so that it merges with the neighbour's."""
-    box(cell, "tap", x0, y - TAP_HEIGHT / 2, x1, y + TAP_HEIGHT / 2)
-    box(cell, "nsdm" if kind == "n" else "psdm", 0, y - TAP_HEIGHT / 2 - IMPLANT, width, y + TAP_HEIGHT / 2 + IMPLANT)
-    li = contacts(cell, x0, x1, y, TAP_ENCLOSE)
-    box(cell, "li", li[0], y - LI_ROW / 2, li[1], y + LI_ROW / 2)
-    mcons(cell, li[0], li[1], y)
-
-
-def rail(cell, kind, y, width=WIDTH):
-    """A supply rail across the cell on a tap row of its well."""
-    tap_row(cell, kind, TAP_INSET, width - TAP_INSET, y, width)
-    wire(cell, "m1", 0, y, width, y, RAIL)
 
 
 def edge_rail_y():
     """Centre of a rail whose tap implant keeps half its spacing from the cell's top edge."""
     return -(IMPLANT_EDGE + IMPLANT + TAP_HEIGHT / 2)
-
-
-def dummy(cell, kind, x, top, width, length, lvt=False):
-    """A unit with gate, source and drain tied together in li."""
-    device = strip(cell, kind, x, top, width, length, ("rail", "rail"), lvt)
-    pad = pad_x(device, "left")
-    gate_pad(cell, device, 0, pad, length)
-    for index in range(2):
-        li_join(cell, device, index, pad)
-    li_bar(cell, pad, device.rows[0], device.rows[1])
-    return device
-
-
-def implant(cell, layer, upper, lower):
-    """One implant over a strip and its dummies, whose own implants are too close to stand apart."""
-    box(cell, layer, upper.x0 - IMPLANT, lower.bottom - IMPLANT, upper.x1 + IMPLANT, upper.top + IMPLANT)
 
 
 def boundary(cell, width, bottom):
@@ -440,7 +216,7 @@ def precharge():
     strap_y = device.rows[3] - M1_ROW / 2 - M1_SPACE - STRAP / 2
     li_bar(cell, pad, device.gates[0], strap_y)
     stack(cell, pad, strap_y, "li", "m1")
-    wire(cell, "m1", 0, strap_y, COLUMN, strap_y, STRAP)
+    strap(cell, strap_y, 0, COLUMN)
 
     # well and tracks
     bottom = strap_y - STRAP / 2 - EDGE
@@ -472,7 +248,7 @@ def colmux():
 
     # vpre rail
     vpre_y = edge_rail_y()
-    rail(cell, "n", vpre_y)
+    rail(cell, "n", vpre_y, WIDTH)
     for x in (VPRE_X, COLUMN + VPRE_X):
         wire(cell, "m2", x, 0, x, vpre_y, TRACK)
         stack(cell, x, vpre_y, "m1", "m2")
@@ -520,12 +296,12 @@ def colmux():
     li_bar(cell, col_n_pad, left.gates[1], left_n.gates[0])
     stack(cell, col_pad, col_y, "li", "m1")
     stack(cell, col_n_pad, col_n_y, "li", "m1")
-    wire(cell, "m1", 0, col_y, WIDTH, col_y, STRAP)
-    wire(cell, "m1", 0, col_n_y, WIDTH, col_n_y, STRAP)
+    strap(cell, col_y, 0, WIDTH)
+    strap(cell, col_n_y, 0, WIDTH)
 
     # vss rail
     tap_y = left_n.bottom - DIFF_SPACE - TAP_HEIGHT / 2
-    rail(cell, "p", tap_y)
+    rail(cell, "p", tap_y, WIDTH)
     bottom = tap_y - TAP_HEIGHT / 2 - IMPLANT - IMPLANT_EDGE
     wire(cell, "m2", VSS_X, tap_y, VSS_X, bottom, TRACK)
     stack(cell, VSS_X, tap_y, "m1", "m2")
@@ -569,13 +345,13 @@ def writedrv():
     box(cell, "npc", data_n_x - NPC_PAD / 2, left.gates[1] - NPC_PAD / 2, data_x + NPC_PAD / 2, left.gates[0] + NPC_PAD / 2)
 
     # wd_en
-    wire(cell, "m1", 0, enable_y, WIDTH, enable_y, STRAP)
+    strap(cell, enable_y, 0, WIDTH)
     li_bar(cell, CORE_X, left.gates[1], enable_y)
     stack(cell, CORE_X, enable_y, "li", "m1")
 
     # vss rail
     vss_y = left.bottom - DIFF_SPACE - TAP_HEIGHT / 2
-    rail(cell, "p", vss_y)
+    rail(cell, "p", vss_y, WIDTH)
     to_rail(cell, left, 2, vss_y)
     to_rail(cell, right, 2, vss_y)
 
@@ -601,7 +377,7 @@ def writedrv():
 
     # vdd rail
     vdd_y = pmos.bottom - DIFF_SPACE - TAP_HEIGHT / 2
-    rail(cell, "n", vdd_y)
+    rail(cell, "n", vdd_y, WIDTH)
     to_rail(cell, pmos, 1, vdd_y)
     bottom = vdd_y - TAP_HEIGHT / 2 - IMPLANT - IMPLANT_EDGE
     box(cell, "nwell", 0, well_y, WIDTH, bottom)
@@ -667,15 +443,6 @@ def pad_on(cell, tracks, net, x, y):
     tracks.add(net, x, y)
 
 
-def gate_pads(cell, device, indices, x, length):
-    """One contact column at x for several gates of one net, poly and li joined."""
-    ys = [gate_pad(cell, device, index, x, length, npc=False) for index in indices]
-    box(cell, "poly", x - PAD / 2, min(ys), x + PAD / 2, max(ys))
-    box(cell, "li", x - PAD / 2, min(ys), x + PAD / 2, max(ys))
-    box(cell, "npc", x - NPC_PAD / 2, min(ys) - NPC_PAD / 2, x + NPC_PAD / 2, max(ys) + NPC_PAD / 2)
-    return ys
-
-
 def drop(cell, x, y0, y1):
     """li from a pad or row at y0 to a corridor line at y1, and its mcon."""
     li_bar(cell, x, y0, y1)
@@ -685,7 +452,7 @@ def drop(cell, x, y0, y1):
 def line(cell, y, xs, full=False):
     """A corridor line of metal 1 over the vias and mcons at xs, or across the cell."""
     x0, x1 = (0, WIDTH) if full else (min(xs) - VIA_PAD, max(xs) + VIA_PAD)
-    wire(cell, "m1", x0, y, x1, y, STRAP)
+    strap(cell, y, x0, x1)
 
 
 def corridor(bottom, count, gaps=()):
@@ -703,7 +470,7 @@ def after_corridor(lines):
 
 def rail_below(cell, kind, strips):
     y = min(device.bottom for device in strips) - DIFF_SPACE - TAP_HEIGHT / 2
-    rail(cell, kind, y)
+    rail(cell, kind, y, WIDTH)
     stack(cell, VDD_X if kind == "n" else VSS_X, y, "m1", "m2")
     return y
 
@@ -714,17 +481,17 @@ def after_rail(y):
 
 def close(cell, layer, space):
     """Fill the gaps below a layer's spacing between neighbouring strips."""
-    index = LAYOUT.layer(*LAYERS[layer])
+    found = shapes(cell, layer)
     half = nm(space / 2)
-    region = db.Region(cell.shapes(index)).sized(half).sized(-half)
-    cell.shapes(index).clear()
-    cell.shapes(index).insert(region)
+    region = db.Region(found).sized(half).sized(-half)
+    found.clear()
+    found.insert(region)
 
 
 def join(cell, layer, space):
     """Cover shapes closer than the layer's spacing, also corner to corner, by their bounding box."""
-    index = LAYOUT.layer(*LAYERS[layer])
-    region = db.Region(cell.shapes(index)).merged()
+    found = shapes(cell, layer)
+    region = db.Region(found).merged()
     limit = nm(space)
     joined = True
     while joined:
@@ -741,8 +508,8 @@ def join(cell, layer, space):
                     break
             if joined:
                 break
-    cell.shapes(index).clear()
-    cell.shapes(index).insert(region)
+    found.clear()
+    found.insert(region)
 
 # ============================================================================
 # Amplifier, matched core
@@ -758,7 +525,7 @@ def join(cell, layer, space):
 
 def mirror_row(cell, tracks):
     vdd_top = edge_rail_y()
-    rail(cell, "n", vdd_top)
+    rail(cell, "n", vdd_top, WIDTH)
     stack(cell, VDD_X, vdd_top, "m1", "m2")
     for x in DATA_SHIELD_X:
         via_on(cell, tracks, "vdd", x, vdd_top)
@@ -777,25 +544,18 @@ def mirror_row(cell, tracks):
     via_on(cell, tracks, "amp_en_n", AMP_EN_N_X, y)
 
     # dummies, spares, load and mirror
-    upper = dummy(cell, "p", CORE_X, switch.bottom - DIFF_SPACE, MIRROR_W, MIRROR_L, lvt=True)
+    order = [("vamp", "vamp") if part in ("load", "spare") else MIRROR_HALVES[part] for part in MIRROR_ORDER]
+    upper, devices, lower = units(cell, "p", CORE_X, switch.bottom - DIFF_SPACE, MIRROR_W, MIRROR_L, order, lvt=True)
+    loads = [device for part, device in zip(MIRROR_ORDER, devices) if part == "load"]
+    spares = [device for part, device in zip(MIRROR_ORDER, devices) if part == "spare"]
+    halves = [device for part, device in zip(MIRROR_ORDER, devices) if part not in ("load", "spare")]
+    implant(cell, "psdm", switch, lower)
     # The switch holds the rail above the upper dummy, which reaches vdd on the shields instead.
     row_metal(cell, upper, 0, x0=CORE_SHIELD_X[0] - VIA_PAD, x1=CORE_SHIELD_X[1] + VIA_PAD)
     for x in CORE_SHIELD_X:
         via_on(cell, tracks, "vdd", x, upper.rows[0])
-    top = upper.bottom - DIFF_SPACE
-    loads, spares, halves = [], [], []
-    for part in MIRROR_ORDER:
-        if part in ("load", "spare"):
-            device = strip(cell, "p", CORE_X, top, MIRROR_W, MIRROR_L, ("vamp", "vamp"), lvt=True)
-            (loads if part == "load" else spares).append(device)
-        else:
-            device = strip(cell, "p", CORE_X, top, MIRROR_W, MIRROR_L, MIRROR_HALVES[part], lvt=True)
-            halves.append(device)
-        top = device.bottom - DIFF_SPACE
-    lower = dummy(cell, "p", CORE_X, top, MIRROR_W, MIRROR_L, lvt=True)
-    implant(cell, "psdm", switch, lower)
     vdd_bottom = lower.bottom - DIFF_SPACE - TAP_HEIGHT / 2
-    rail(cell, "n", vdd_bottom)
+    rail(cell, "n", vdd_bottom, WIDTH)
     stack(cell, VDD_X, vdd_bottom, "m1", "m2")
     for x in DATA_SHIELD_X:
         via_on(cell, tracks, "vdd", x, vdd_bottom)
@@ -857,16 +617,9 @@ def row_span(net):
 def pair_and_tail(cell, tracks, vdd_bottom, well_y):
     # pair
     vss_top = min(well_y - WELL_TAP - TAP_HEIGHT / 2, vdd_bottom - RAIL - M1_SPACE)
-    rail(cell, "p", vss_top)
+    rail(cell, "p", vss_top, WIDTH)
     stack(cell, VSS_X, vss_top, "m1", "m2")
-    upper = dummy(cell, "n", CORE_X, after_rail(vss_top), PAIR_W, PAIR_L)
-    top = upper.bottom - DIFF_SPACE
-    halves = []
-    for regions in PAIR_HALVES:
-        halves.append(strip(cell, "n", CORE_X, top, PAIR_W, PAIR_L, regions))
-        top = halves[-1].bottom - DIFF_SPACE
-    lower = dummy(cell, "n", CORE_X, top, PAIR_W, PAIR_L)
-    implant(cell, "nsdm", upper, lower)
+    upper, halves, lower = units(cell, "n", CORE_X, after_rail(vss_top), PAIR_W, PAIR_L, PAIR_HALVES)
     vss_middle = rail_below(cell, "p", [lower])
     to_rail(cell, upper, 0, vss_top)
     to_rail(cell, lower, 1, vss_middle)
