@@ -28,24 +28,30 @@ Vrst rst_in 0 PWL(0 0 2n 0 2.1n {vdd})
 Xclk_driver clk_in 0 0 vbench vbench clk   sky130_fd_sc_hd__clkbuf_4
 Xrst_driver rst_in 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
 
-Xtiming clk wl_pulse split_tap sae_pulse amp_end pre_n vbench 0 fessa_timing
+Xtiming clk wl_en vbias wl_pulse split_tap amp_start sae_pulse amp_end pre_n vbench 0 fessa_timing
 
-Xamp_gate   amp_end clk 0 0 vbench vbench amp_gate sky130_fd_sc_hd__and2b_1
-Xamp_driver amp_gate    0 0 vbench vbench amp_en   sky130_fd_sc_hd__buf_2
-Xsae_driver sae_pulse   0 0 vbench vbench sa_en    sky130_fd_sc_hd__buf_2
+Xwl_gate    split_tap wl_pulse  0 0 vbench vbench wl_gate  sky130_fd_sc_hd__and2b_1
+Xwl_driver  wl_gate             0 0 vbench vbench wl_en    sky130_fd_sc_hd__buf_4
+Xamp_gate   amp_end   amp_start 0 0 vbench vbench amp_gate sky130_fd_sc_hd__and2b_1
+Xamp_driver amp_gate            0 0 vbench vbench amp_en   sky130_fd_sc_hd__buf_2
+Xsae_driver sae_pulse           0 0 vbench vbench sa_en    sky130_fd_sc_hd__buf_2
+Cwl_en      wl_en     0 60f  $ row decoder and wire
 Cpre_n      pre_n     0 60f  $ the other seven slices and wire
 Cwl_pulse   wl_pulse  0 15f  $ control gate inputs and wire
 Csplit_tap  split_tap 0 15f  $ control gate inputs and wire
+Camp_start  amp_start 0 15f  $ control gate inputs and wire
 Camp_end    amp_end   0 15f  $ control gate inputs and wire
 
 * ============================================================================
 * Bitlines
 * ============================================================================
 * Each selected bitline is a 16 fF line fed through 3 kohm from a source that
-* holds the rail and moves by half the split while wl_pulse is high, so the
-* pair sees the split through the real mux. The sign alternates, so each
-* decision follows the opposite one. The split is the need of the error
-* budget, 54 mV, and the deck prints what reaches dl and dlb.
+* holds the rail and moves by half the split while wl_pulse is high, from
+* before wl_en rises to amp_end, as a floating bitline keeps its split after
+* the wordline closes. The pair sees the split through the real mux. The
+* sign alternates, so each decision follows the opposite one. The split is
+* the need of the error budget, 54 mV, and the deck prints what reaches dl
+* and dlb.
 
 .param split = 54m
 Vsign sign 0 PWL(0 1  15.5n 1  15.6n -1  25.5n -1  25.6n 1  35.5n 1  35.6n -1)
@@ -81,6 +87,7 @@ let split_at_sense = v(xslice.dl) - v(xslice.dlb)
 let correct = 0
 let margin  = 1
 let smallest_split = 1
+let smallest_ratio = 100
 
 * decisions
 * q must have settled on the right side of half supply by the time sa_en
@@ -102,10 +109,14 @@ repeat 4
   else
     meas tran t_cross when v(q)=$&half fall=1 td=$&t_rise
   end
-  let this_margin = (t_fall - t_cross)*1e9
-  if right eq 0
-    let this_margin = -1
+  let this_margin = -1
+  let this_ratio  = 0
+  if right
+    let this_margin = (t_fall - t_cross)*1e9
+    let this_ratio  = (t_fall - t_rise)/(t_cross - t_rise)
   end
+  echo pulse_over_decision_$&k = $&this_ratio
+  let smallest_ratio = min(smallest_ratio, this_ratio)
   let margin = min(margin, this_margin)
   let smallest_split = min(smallest_split, abs(split_now))
   let k = k + 1
@@ -117,7 +128,8 @@ let energy_fj = -1e15*supply*charge
 let split_mv = 1e3*smallest_split
 let decision_margin_ns = margin
 let correct_decisions = correct
-print correct_decisions decision_margin_ns split_mv energy_fj
+let pulse_over_decision = smallest_ratio
+print correct_decisions decision_margin_ns split_mv energy_fj pulse_over_decision
 .endc
 
 .end

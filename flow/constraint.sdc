@@ -27,7 +27,7 @@ set bus_inputs [get_ports {a[*] d[*] cs we}]
 # Bench drivers and the chain's output stages
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2  -pin X [get_ports {a[*] d[*] cs we rst_n}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__nor2_2 -pin Y [get_ports {wl_pulse sae_pulse}]
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1  -pin Y [get_ports {split_tap amp_end}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1  -pin Y [get_ports {split_tap amp_start amp_end}]
 
 # The data latches close through the we gate, 0.33 ns after the edge at
 # the slow corner, so the inputs hold 0.5 ns past the edge
@@ -74,7 +74,11 @@ set_max_delay 1.0 -rise_from [get_ports split_tap] -to [get_ports wl_en]
 set_max_delay 1.0  -from [get_ports sae_pulse] -rise_to [get_ports sa_en]
 set_max_delay 0.68 -from [get_ports sae_pulse] -fall_to [get_ports sa_en]
 
-# amp_end falls only while clk is low, when clk already holds amp_en low
+# amp_en must rise 0.1 ns before wl_en. amp_start falls only while clk is
+# low, after amp_end has already cut amp_en.
+set_max_delay 1.0 -rise_from [get_ports amp_start] -to [get_ports amp_en]
+
+# amp_end falls only while clk is low, when amp_start already holds amp_en low
 set_max_delay 1.0 -rise_from [get_ports amp_end] -to [get_ports amp_en]
 
 # ============================================================================

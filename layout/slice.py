@@ -34,22 +34,24 @@ SWITCH_W        = 3.00
 SWITCH_L        = 0.15
 TAIL_W          = 2.00
 TAIL_L          = 1.00
-ENABLE_W        = 1.00
+ENABLE_W        = 0.42
 ENABLE_L        = 0.15
-EQUALIZER_P_W   = 0.84
+EQUALIZER_P_W   = 0.42
 EQUALIZER_P_L   = 0.35
-EQUALIZER_N_W   = 1.00
+EQUALIZER_N_W   = 0.42
 EQUALIZER_N_L   = 0.15
 BALANCE_W       = 0.42
-BALANCE_L       = 0.15
-STAGE2_P_W      = 1.50
-STAGE2_P_L      = 0.50
-STAGE2_N_W      = 0.84
-STAGE2_N_L      = 0.50
-LOGIC_P_W       = 0.84
+BALANCE_P_L     = 0.35
+BALANCE_N_L     = 0.15
+STAGE2_P_W      = 0.50
+STAGE2_P_L      = 0.75
+STAGE2_N_W      = 0.42
+STAGE2_N_L      = 1.50
+LOGIC_P_W       = 0.42
 LOGIC_N_W       = 0.42
 LOGIC_L         = 0.15
-LATCH_P_W       = 1.26
+LATCH_P_W       = 0.84
+LATCH_P_L       = 0.35
 RESET_W         = 0.84
 KEEPER_W        = 0.42
 DRIVER_P_W      = 2.00
@@ -63,16 +65,12 @@ DRIVER_FINGERS  = 2
 # gates. The pair and the mirror are each two strips, mirror images of one
 # another, so the units still run ABBA while mirror and stage1 each get two
 # drain rows of their own. A shared middle row would give stage1 half the
-# junction of mirror. The one stage1 load unit sits between the mirror
-# strips, and a spare unit shorted to vamp above and below them, inside the
-# end dummies, so every mirror and stage1 row has one vamp row beside it in
-# its strip and one across a gap. The tail strip alternates vss and
-# tail_drain, with a dummy gate on vss at both ends.
+# junction of mirror. The tail strip alternates vss and tail_drain, with a
+# dummy gate on vss at both ends.
 
 PAIR_HALVES     = (("mirror", "tail", "stage1"), ("stage1", "tail", "mirror"))
 PAIR_GATES      = (("dl", "dlb"), ("dlb", "dl"))
 MIRROR_HALVES   = (("mirror", "vamp", "stage1"), ("stage1", "vamp", "mirror"))
-MIRROR_ORDER    = ("spare", 0, "load", 1, "spare")
 TAIL_UNITS      = 4
 
 # ============================================================================
@@ -106,6 +104,7 @@ CORE_X          = 3.00
 # dl and dlb, mirror and stage1, balance and latch_in, the two tail tracks
 # and the shields beside them. Switching nets run on the axis or outside
 # the shields, and sa_en and sa_en_n on mirrored tracks at either side.
+# amp_en_n runs at the left edge, below the first stage.
 AMP_EN_N_X      = 0.25
 DATA_SHIELD_X   = (0.75, 1.70, 4.30)
 VBIAS_X         = 1.25
@@ -122,14 +121,14 @@ SA_EN_N_X       = 4.75
 Q_X             = 4.80
 RESET_VDD_X     = 3.28
 HOLD_X          = 4.30
-NARROW_NETS     = ("tail", "vamp", "balance", "latch_in")
+NARROW_NETS     = ("mirror", "stage1", "tail", "vamp", "balance", "latch_in")
 
 # second-stage pairs, centres either side of the axis
-# The drain bars stay on the balance and latch_in tracks. Each split is the
-# least that keeps the PMOS gate ends 0.21 um apart, and the NMOS diffusion
-# 0.19 um from the gate contact between.
-STAGE2_P_SPLIT  = 1.005
-STAGE2_N_SPLIT  = 0.70
+# The drain bars stay on the balance and latch_in tracks. The PMOS split is
+# the least that keeps their gate ends 0.21 um apart, and the NMOS sit under
+# the drain bars.
+STAGE2_P_SPLIT  = 0.505
+STAGE2_N_SPLIT  = 0.65
 ROW_REACH       = 0.25
 WIDE_SPACE      = 0.35
 VAMP_REACH      = 0.40
@@ -514,13 +513,12 @@ def join(cell, layer, space):
 # ============================================================================
 # Amplifier, matched core
 # ============================================================================
-# The mirror row holds the vamp switch under its vdd rail, then the two
-# mirror strips around the stage1 load unit and between two spares, inside
-# the end dummies. Pair
-# and tail each sit between rails with a dummy at both ends. Sources and
-# drains go to metal 2 tracks over the strips, which run on into the bands
-# below. dl and dlb come down between vdd shields, and every row's metal 1
-# keeps to its own side of the axis.
+# The mirror row holds the two mirror strips inside the end dummies, and
+# the vamp switch sits with the second stage, beside the amp_en_n inverter.
+# Pair and tail each sit between rails with a dummy at both ends. Sources
+# and drains go to metal 2 tracks over the strips, which run on into the
+# bands below. dl and dlb come down between vdd shields, and every row's
+# metal 1 keeps to its own side of the axis.
 
 
 def mirror_row(cell, tracks):
@@ -530,30 +528,9 @@ def mirror_row(cell, tracks):
     for x in DATA_SHIELD_X:
         via_on(cell, tracks, "vdd", x, vdd_top)
 
-    # vamp switch
-    # Its gate has a pad at both ends, so that dl and dlb cross equal amp_en_n metal.
-    switch = strip(cell, "p", CORE_X, after_rail(vdd_top), SWITCH_W, SWITCH_L, ("vdd", "vamp"))
-    to_rail(cell, switch, 0, vdd_top)
-    to_track(cell, tracks, switch, 1, "vamp", VAMP_X)
-    left, right = pad_x(switch, "left"), pad_x(switch, "right")
-    for pad in (left, right):
-        y = gate_pad(cell, switch, 0, pad, SWITCH_L)
-        stack(cell, pad, y, "li", "m1")
-    wire(cell, "m1", AMP_EN_N_X - VIA_PAD, y, left, y, M1_ROW)
-    wire(cell, "m1", right, y, WIDTH - AMP_EN_N_X + VIA_PAD, y, M1_ROW)
-    via_on(cell, tracks, "amp_en_n", AMP_EN_N_X, y)
-
-    # dummies, spares, load and mirror
-    order = [("vamp", "vamp") if part in ("load", "spare") else MIRROR_HALVES[part] for part in MIRROR_ORDER]
-    upper, devices, lower = units(cell, "p", CORE_X, switch.bottom - DIFF_SPACE, MIRROR_W, MIRROR_L, order, lvt=True)
-    loads = [device for part, device in zip(MIRROR_ORDER, devices) if part == "load"]
-    spares = [device for part, device in zip(MIRROR_ORDER, devices) if part == "spare"]
-    halves = [device for part, device in zip(MIRROR_ORDER, devices) if part not in ("load", "spare")]
-    implant(cell, "psdm", switch, lower)
-    # The switch holds the rail above the upper dummy, which reaches vdd on the shields instead.
-    row_metal(cell, upper, 0, x0=CORE_SHIELD_X[0] - VIA_PAD, x1=CORE_SHIELD_X[1] + VIA_PAD)
-    for x in CORE_SHIELD_X:
-        via_on(cell, tracks, "vdd", x, upper.rows[0])
+    # dummies and mirror
+    upper, halves, lower = units(cell, "p", CORE_X, after_rail(vdd_top), MIRROR_W, MIRROR_L, MIRROR_HALVES, lvt=True)
+    to_rail(cell, upper, 0, vdd_top)
     vdd_bottom = lower.bottom - DIFF_SPACE - TAP_HEIGHT / 2
     rail(cell, "n", vdd_bottom, WIDTH)
     stack(cell, VDD_X, vdd_bottom, "m1", "m2")
@@ -572,31 +549,8 @@ def mirror_row(cell, tracks):
     li_bar(cell, pad, halves[0].rows[0], halves[-1].gates[-1])
     li_join(cell, halves[0], 0, pad)
 
-    # spares, gates tied to vamp at both ends so that mirror and stage1 pass alike
-    for spare in spares:
-        for index in range(len(spare.rows)):
-            to_track(cell, tracks, spare, index, "vamp", VAMP_X, *row_span("vamp"))
-        for side in ("left", "right"):
-            pad = pad_x(spare, side)
-            gate_pad(cell, spare, 0, pad, MIRROR_L)
-            for index in range(len(spare.rows)):
-                li_join(cell, spare, index, pad)
-            li_bar(cell, pad, spare.rows[0], spare.rows[-1])
-
-    # load, gate on a stage1 bar that mirrors the gate bar of the mirror strips
-    # The mirror node has four gates beside vamp rows and stage1 only one, so
-    # the load's vamp rows run their metal 1 out under the stage1 track and a
-    # stage1 stub lies over the lower spare's gate. Both even out the vamp
-    # coupling of the twins.
-    y = spares[-1].gates[0]
-    wire(cell, "m1", CORE_X + ROW_REACH, y, STAGE1_X + VIA_PAD, y, M1_ROW)
-    via_on(cell, tracks, "stage1", STAGE1_X, y)
+    # a stage1 bar that mirrors the gate bar
     pad = pad_x(halves[0], "right")
-    for load in loads:
-        for index in range(len(load.rows)):
-            to_track(cell, tracks, load, index, "vamp", VAMP_X, VAMP_X - VAMP_REACH, load.li[1])
-        for index in range(len(load.gates)):
-            gate_pad(cell, load, index, pad, MIRROR_L)
     li_bar(cell, pad, halves[0].rows[0], halves[-1].gates[-1])
     li_join(cell, halves[-1], 0, pad)
 
@@ -689,7 +643,7 @@ def pair_and_tail(cell, tracks, vdd_bottom, well_y):
     via_on(cell, tracks, "vbias", VBIAS_X, tail.gates[-2])
     via_on(cell, tracks, "vbias", VBIAS_X, vbias_y)
     label(cell, "m1", 0.20, vbias_y, "vbias")
-    return vbias_y, vss_middle
+    return vbias_y, vss_bottom, vss_middle
 
 
 def tail_pair(cell, tracks, device, index):
@@ -700,35 +654,38 @@ def tail_pair(cell, tracks, device, index):
 # ============================================================================
 # Amplifier, enables and second stage
 # ============================================================================
-# The enables band holds the NMOS mirror equalizer and the tail enables on
-# the axis and the two enable inverters at the edges, amp_en_n on the left
-# and sa_en_n on the right, facing across a corridor of amp_en and sa_en.
-# The second stage stacks the PMOS mirror equalizer, the matched pairs and
-# the balance equalizers on the axis. Each equalizer gate runs out in poly
-# to the sa_en track on the left and the sa_en_n track on the right, so the
-# twins on either side see both enables alike. balance and latch_in join
-# their drains by li bars, as short as the stack allows, since at the
-# fast and slow corners each fF on latch_in costs about 0.1 ns of the
-# sense pulse.
+# The enables band holds the NMOS mirror equalizer and the tail enable on
+# the axis, and the two enable inverters at
+# the edges, amp_en_n on the left and sa_en_n on the right, facing across a
+# corridor of amp_en and sa_en. The second stage stacks the vamp switch,
+# the PMOS mirror equalizer, the matched pairs and the balance equalizers
+# on the axis. Each equalizer gate runs out in
+# poly to the sa_en track on the left and the sa_en_n track on the right,
+# and each amp_en_n gate out to the amp_en_n track on the left and as far
+# on the right, so the twins on either side see both enables alike.
+# balance and latch_in join their drains by li bars, as short as the stack
+# allows, since at the fast and slow corners each fF on latch_in costs
+# about 0.1 ns of the sense pulse.
 
 
-def enables(cell, tracks, vbias_y):
+def enables(cell, tracks, vbias_y, vss_y):
     top = vbias_y - STRAP / 2 - M1_SPACE + (REGION - M1_ROW) / 2
 
-    # NMOS, the mirror equalizer above the tail enables, where its rows face no enable line
+    # NMOS, the mirror equalizer above the tail enable
     equalizer_n = strip(cell, "n", CORE_X, top, EQUALIZER_N_W, EQUALIZER_N_L, ("mirror", "stage1"))
     top = equalizer_n.bottom - DIFF_SPACE
-    enable = strip(cell, "n", CORE_X, top, ENABLE_W, ENABLE_L, ("tail_drain", "tail", "tail_drain"))
+    enable = strip(cell, "n", CORE_X, top, ENABLE_W, ENABLE_L, ("tail_drain", "tail"))
     amp_en_n = strip(cell, "n", AMP_INVERTER_X, top, LOGIC_N_W, LOGIC_L, ("vss", "amp_en_n"))
     sa_en_n = strip(cell, "n", SA_INVERTER_X, top, LOGIC_N_W, LOGIC_L, ("vss", "sa_en_n"))
-    for index in (0, 2):
-        to_track(cell, tracks, enable, index, "tail_drain", CORE_SHIELD_X[0], x1=CORE_SHIELD_X[1] + VIA_PAD)
-        via_on(cell, tracks, "tail_drain", CORE_SHIELD_X[1], enable.rows[index])
+    to_track(cell, tracks, enable, 0, "tail_drain", CORE_SHIELD_X[0], x1=CORE_SHIELD_X[1] + VIA_PAD)
+    via_on(cell, tracks, "tail_drain", CORE_SHIELD_X[1], enable.rows[0])
     tail_pair(cell, tracks, enable, 1)
     to_track(cell, tracks, equalizer_n, 0, "mirror", MIRROR_X)
     to_track(cell, tracks, equalizer_n, 1, "stage1", STAGE1_X)
-    enable_gate(cell, tracks, equalizer_n, EQUALIZER_N_L, "sa_en_n")
-    to_track(cell, tracks, amp_en_n, 0, "vss", TAIL_VSS_X)
+    enable_gate(cell, tracks, equalizer_n, 0, EQUALIZER_N_L, "sa_en_n")
+    # The inverter's vss reaches the rail above in li, under the vbias line, so its gate pad is on the right.
+    li_join(cell, amp_en_n, 0, TAIL_VSS_X)
+    li_bar(cell, TAIL_VSS_X, amp_en_n.rows[0], vss_y)
     to_track(cell, tracks, amp_en_n, 1, "amp_en_n", AMP_EN_N_X)
     row_metal(cell, sa_en_n, 0, track=VSS_X)
     to_track(cell, tracks, sa_en_n, 1, "sa_en_n", SA_EN_N_X)
@@ -751,13 +708,12 @@ def enables(cell, tracks, vbias_y):
     for device in (amp_en_p, sa_en_p):
         to_rail(cell, device, 1, vdd_y)
 
-    # gates, the tail enables from both sides
+    # gates, the tail enable from both sides
     for side in ("left", "right"):
         pad = pad_x(enable, side)
-        ys = gate_pads(cell, enable, (0, 1), pad, ENABLE_L)
-        drop(cell, pad, min(ys), amp_en_y)
-    for upper, lower, side, y in ((amp_en_n, amp_en_p, "left", amp_en_y), (sa_en_n, sa_en_p, "right", sa_en_y)):
-        pad = pad_x(lower, side)
+        drop(cell, pad, gate_pad(cell, enable, 0, pad, ENABLE_L), amp_en_y)
+    for upper, lower, y in ((amp_en_n, amp_en_p, amp_en_y), (sa_en_n, sa_en_p, sa_en_y)):
+        pad = pad_x(lower, "right")
         gate_pad(cell, upper, 0, pad, LOGIC_L)
         gate_pad(cell, lower, 0, pad, LOGIC_L)
         li_bar(cell, pad, upper.gates[0], lower.gates[0])
@@ -765,37 +721,49 @@ def enables(cell, tracks, vbias_y):
 
     # the lower shields start below the tail_drain tracks and end with mirror and stage1 in the second stage
     for x in CORE_SHIELD_X:
-        tracks.add("vdd", x, enable.rows[2] - VIA_PAD - M1_SPACE - 0.02, part=1)
+        tracks.add("vdd", x, enable.rows[0] - VIA_PAD - M1_SPACE - 0.02, part=1)
         via_on(cell, tracks, "vdd", x, vdd_y, part=1)
     return top + WELL_ENCLOSE, vdd_y
 
 
-def enable_gate(cell, tracks, device, length, net):
+def enable_gate(cell, tracks, device, index, length, net):
     """Gate poly out to pads on both enable tracks, stacked onto the track of its own net."""
     for x, track in ((SA_EN_X, "sa_en"), (SA_EN_N_X, "sa_en_n")):
-        y = gate_pad(cell, device, 0, x, length)
+        y = gate_pad(cell, device, index, x, length)
         if track == net:
             pad_on(cell, tracks, net, x, y)
+
+
+def amp_en_n_gate(cell, tracks, device, index, length):
+    """Gate poly out to a pad on the amp_en_n track, and as far on the right."""
+    y = gate_pad(cell, device, index, AMP_EN_N_X, length)
+    pad_on(cell, tracks, "amp_en_n", AMP_EN_N_X, y)
+    box(cell, "poly", device.x1, y - length / 2, WIDTH - AMP_EN_N_X, y + length / 2)
 
 
 def second_stage(cell, tracks, vdd_y):
     top = after_rail(vdd_y)
 
+    # vamp switch
+    switch = strip(cell, "p", CORE_X, top, SWITCH_W, SWITCH_L, ("vdd", "vamp"))
+    to_rail(cell, switch, 0, vdd_y)
+    to_track(cell, tracks, switch, 1, "vamp", VAMP_X)
+    amp_en_n_gate(cell, tracks, switch, 0, SWITCH_L)
+
     # PMOS mirror equalizer, gate out to both enable tracks
-    # Its stage1 row faces the pair's vamp row, which evens out the vamp coupling of the extra mirror gates.
-    equalizer_p = strip(cell, "p", CORE_X, top, EQUALIZER_P_W, EQUALIZER_P_L, ("mirror", "stage1"), lvt=True)
+    # Its rows face vamp rows of the switch and the pair, one each.
+    equalizer_p = strip(cell, "p", CORE_X, switch.bottom - DIFF_SPACE, EQUALIZER_P_W, EQUALIZER_P_L,
+                        ("mirror", "stage1"), lvt=True)
     to_track(cell, tracks, equalizer_p, 0, "mirror", MIRROR_X)
     to_track(cell, tracks, equalizer_p, 1, "stage1", STAGE1_X)
-    enable_gate(cell, tracks, equalizer_p, EQUALIZER_P_L, "sa_en")
+    enable_gate(cell, tracks, equalizer_p, 0, EQUALIZER_P_L, "sa_en")
 
-    # PMOS pair
-    # Its vamp row stops short of the gate metal that passes below it to the mirror and stage1 tracks.
+    # PMOS pair, one vamp row across both
     top = equalizer_p.bottom - DIFF_SPACE
     stage2_b = strip(cell, "p", CORE_X - STAGE2_P_SPLIT, top, STAGE2_P_W, STAGE2_P_L, ("vamp", "balance"), lvt=True)
     stage2_a = strip(cell, "p", CORE_X + STAGE2_P_SPLIT, top, STAGE2_P_W, STAGE2_P_L, ("vamp", "latch_in"), lvt=True)
-    reach = CORE_X - BALANCE_X - M1_SPACE / 2
-    to_track(cell, tracks, stage2_b, 0, "vamp", VAMP_X, x0=CORE_X - reach, x1=CORE_X + reach)
-    row_metal(cell, stage2_a, 0, x0=CORE_X - reach, x1=CORE_X + reach)
+    to_track(cell, tracks, stage2_b, 0, "vamp", VAMP_X, x0=stage2_b.li[0], x1=stage2_a.li[1])
+    row_metal(cell, stage2_a, 0, x0=stage2_b.li[0], x1=stage2_a.li[1])
     for device, side, net, x in ((stage2_b, "left", "mirror", MIRROR_X), (stage2_a, "right", "stage1", STAGE1_X)):
         pad = pad_x(device, side)
         y = gate_pad(cell, device, 0, pad, STAGE2_P_L)
@@ -807,15 +775,16 @@ def second_stage(cell, tracks, vdd_y):
         tracks.add("vdd", x, shield_end, part=1)
 
     # equalizers on the axis, each row joined to the drain bar on its side
-    balance_p = strip(cell, "p", CORE_X, stage2_b.bottom - DIFF_SPACE, BALANCE_W, BALANCE_L, ("balance", "latch_in"))
+    balance_p = strip(cell, "p", CORE_X, stage2_b.bottom - DIFF_SPACE, BALANCE_W, BALANCE_P_L, ("balance", "latch_in"),
+                      lvt=True)
     p_bottom = balance_p.bottom
-    balance_n = strip(cell, "n", CORE_X, p_bottom - WELL_ENCLOSE - WELL_SPACE, BALANCE_W, BALANCE_L,
+    balance_n = strip(cell, "n", CORE_X, p_bottom - WELL_ENCLOSE - WELL_SPACE, BALANCE_W, BALANCE_N_L,
                       ("latch_in", "balance"))
     for device, nets in ((balance_p, ("balance", "latch_in")), (balance_n, ("latch_in", "balance"))):
         for index, net in enumerate(nets):
             li_join(cell, device, index, BALANCE_X if net == "balance" else LATCH_IN_X)
-    enable_gate(cell, tracks, balance_p, BALANCE_L, "sa_en")
-    enable_gate(cell, tracks, balance_n, BALANCE_L, "sa_en_n")
+    enable_gate(cell, tracks, balance_p, 0, BALANCE_P_L, "sa_en")
+    enable_gate(cell, tracks, balance_n, 0, BALANCE_N_L, "sa_en_n")
 
     # NMOS pair, gates on balance
     top = balance_n.bottom - DIFF_SPACE
@@ -844,7 +813,7 @@ def second_stage(cell, tracks, vdd_y):
         tracks.add("vss", x, shield_end - M1_SPACE - 0.02, part=2)
 
     # one implant over each group, whose strips stand too close for their own
-    for layer, devices in (("psdm", (equalizer_p, stage2_b, stage2_a, balance_p)),
+    for layer, devices in (("psdm", (switch, equalizer_p, stage2_b, stage2_a, balance_p)),
                            ("nsdm", (balance_n, stage2_nb, stage2_na))):
         box(cell, layer, min(d.x0 for d in devices) - IMPLANT, min(d.bottom for d in devices) - IMPLANT,
             max(d.x1 for d in devices) + IMPLANT, max(d.top for d in devices) + IMPLANT)
@@ -877,7 +846,7 @@ def latch(cell, tracks, vss_y):
 
     # PMOS
     top = after_corridor([sa_en_n_y])
-    latch_p = strip(cell, "p", LATCH_P_X, top, LATCH_P_W, LOGIC_L, ("hold", "pass_p", "vdd"))
+    latch_p = strip(cell, "p", LATCH_P_X, top, LATCH_P_W, LATCH_P_L, ("hold", "pass_p", "vdd"), lvt=True)
     keeper_p = strip(cell, "p", KEEPER_X, top, KEEPER_W, LOGIC_L, ("hold", "keep_p", "vdd"))
     vdd_y = rail_below(cell, "n", [latch_p, keeper_p])
     to_rail(cell, latch_p, 2, vdd_y)
@@ -891,14 +860,14 @@ def latch(cell, tracks, vss_y):
     # latch input gates, latch_in on the left at its track
     left, right = LATCH_IN_X, pad_x(latch_p, "right")
     gate_pad(cell, latch_n, 0, left, LOGIC_L)
-    gate_pad(cell, latch_p, 1, left, LOGIC_L)
+    gate_pad(cell, latch_p, 1, left, LATCH_P_L)
     li_bar(cell, left, latch_n.gates[0], latch_p.gates[1])
     pad_on(cell, tracks, "latch_in", left, latch_n.gates[0])
     for x in CORE_SHIELD_X:
         tracks.add("vss", x, latch_n.gates[0] - VIA_PAD, part=2)
     tracks.add("balance", BALANCE_X, keeper_p.gates[1] + VIA_PAD + 2 * M1_SPACE)
     drop(cell, right, gate_pad(cell, latch_n, 1, right, LOGIC_L), sa_en_y)
-    drop(cell, right, gate_pad(cell, latch_p, 0, right, LOGIC_L), sa_en_n_y)
+    drop(cell, right, gate_pad(cell, latch_p, 0, right, LATCH_P_L), sa_en_n_y)
 
     # keeper gates, hold_n on the right towards the reset gate
     hold_n_x = pad_x(keeper_p, "right")
@@ -980,8 +949,8 @@ def amplifier():
     cell = LAYOUT.create_cell("fessa_sa")
     tracks = Tracks()
     vdd_bottom, well_y = mirror_row(cell, tracks)
-    vbias_y, wdata_y = pair_and_tail(cell, tracks, vdd_bottom, well_y)
-    well_top, vdd_y = enables(cell, tracks, vbias_y)
+    vbias_y, vss_y, wdata_y = pair_and_tail(cell, tracks, vdd_bottom, well_y)
+    well_top, vdd_y = enables(cell, tracks, vbias_y, vss_y)
     well_bottom, vss_y = second_stage(cell, tracks, vdd_y)
     box(cell, "nwell", 0, well_top, WIDTH, well_bottom)
     well_top, vdd_y = latch(cell, tracks, vss_y)

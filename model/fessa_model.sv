@@ -32,6 +32,7 @@ module fessa_model #(
     logic sae_close_tap;
     logic wl_pulse;
     logic split_tap;
+    logic amp_start;
     logic sae_pulse;
     logic amp_end;
     logic pre_n;
@@ -39,6 +40,7 @@ module fessa_model #(
     assign #(WL_PULSE_RISE_NS,  CHAIN_RESET_NS) wl_open_tap   = clk;
     assign #(WL_PULSE_FALL_NS,  CHAIN_RESET_NS) wl_close_tap  = clk;
     assign #(SPLIT_TAP_RISE_NS, CHAIN_RESET_NS) split_tap     = clk;
+    assign #(AMP_START_RISE_NS, CHAIN_RESET_NS) amp_start     = clk;
     assign #(SAE_PULSE_RISE_NS, CHAIN_RESET_NS) sae_open_tap  = clk;
     assign #(SAE_PULSE_FALL_NS, CHAIN_RESET_NS) sae_close_tap = clk;
     assign #(AMP_END_RISE_NS,   CHAIN_RESET_NS) amp_end       = clk;
@@ -69,6 +71,7 @@ module fessa_model #(
         .d         (d),
         .wl_pulse  (wl_pulse),
         .split_tap (split_tap),
+        .amp_start (amp_start),
         .sae_pulse (sae_pulse),
         .amp_end   (amp_end),
         .row       (row),

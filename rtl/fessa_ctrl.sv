@@ -13,6 +13,7 @@ module fessa_ctrl (
     input  logic [7:0] d,
     input  logic       wl_pulse,
     input  logic       split_tap,
+    input  logic       amp_start,
     input  logic       sae_pulse,
     input  logic       amp_end,
     output logic [3:0] row,
@@ -88,7 +89,7 @@ module fessa_ctrl (
     // access cannot send a runt pulse to row 0.
     assign wl_enable  = rst_n & wl_pulse & (write | read & ~split_tap);
     assign wd_enable  = rst_n & write & wl_pulse;
-    assign amp_enable = rst_n & read & clk & ~amp_end;
+    assign amp_enable = rst_n & read & amp_start & ~amp_end;
     assign sa_enable  = rst_n & read & sae_pulse;
 
     // ========================================================================
@@ -98,8 +99,8 @@ module fessa_ctrl (
     assign row   = address[4:1];
     assign wdata = data;
 
-    // amp_en runs from the clock edge to amp_end, a tap of its own after
-    // sae_pulse, so the tail is cut only once the output latch is closed.
+    // amp_en runs from amp_start, ahead of wl_en, to amp_end, a tap of its
+    // own after sae_pulse, so the tail is cut only once the latch is closed.
     fessa_drive col_driver    (.A(address[0]),  .X(col));
     fessa_drive col_n_driver  (.A(~address[0]), .X(col_n));
     fessa_drive wl_en_driver  (.A(wl_enable),   .X(wl_en));

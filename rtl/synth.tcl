@@ -43,6 +43,11 @@ opt_clean -purge
 # dfflibmap takes an isolation latch and builds the reset from gates.
 dfflibmap -liberty $liberty -dont_use *lpflow*
 abc       -liberty $liberty -dont_use *lpflow*
+
+# abc leaves one reset gate a latch, each switching with wl_en on every
+# access. opt_merge can share the copies once it knows the kit cells' pins.
+read_liberty -lib $liberty
+opt_merge -share_all
 opt_clean -purge
 
 # Output drivers, sized for the gate loads of the eight slices and their wire.

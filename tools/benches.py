@@ -216,7 +216,8 @@ def read():
         lines.append(f".meas tran bl_split_{name} param='bl_high_{name}-bl_low_{name}'")
 
         # edges, on ports only, because inner nets of the drawn slice take other names
-        for edge_name, node, direction in [("clk", "v(clk)", "rise"), ("wl_en", "v(xmacro.wl_en)", "rise"),
+        for edge_name, node, direction in [("clk", "v(clk)", "rise"), ("amp_en", "v(xmacro.amp_en)", "rise"),
+                                           ("wl_en", "v(xmacro.wl_en)", "rise"),
                                            ("wordline", wordline, "rise"), ("sa_en", "v(xmacro.sa_en)", "rise"),
                                            ("q", "v(q7)", "rise" if data == "ones" else "fall"),
                                            ("sa_en_low", "v(xmacro.sa_en)", "fall"), ("amp_en_low", "v(xmacro.amp_en)", "fall"),
@@ -227,6 +228,9 @@ def read():
         column = 2 * (BITS - 1) + (address & 1)
         falling = f"v(xmacro.bl{column})" if data == "zeros" else f"v(xmacro.blb{column})"
         lines.append(f".meas tran bitline_low_{name} min {falling} from={edge(cycle):g}n to={edge(cycle) + 5:g}n")
+
+        # highest level of the far wordline while it is open
+        lines.append(f".meas tran wordline_peak_{name} max {wordline} from={edge(cycle):g}n to={edge(cycle) + 5:g}n")
         lines.append("")
 
     measured = ["zeros", "ones"]
@@ -268,7 +272,10 @@ def read():
         lines.append(f".meas tran bitline_low_{name}_v param='bitline_low_{name}'")
     lines.append(".meas tran resolve_margin_ns param='1e9*" + over("(t_sa_en_low_{data}-t_q_{data})", reads) + "'")
     lines.append(".meas tran row_to_wl_en_ns param='1e9*" + over("(t_wl_en_{data}-" + nested("max", [f"t_{node}_{{data}}" for node in ["row3", "row2", "row1", "row0", "col", "col_n"]]) + ")", measured) + "'")
+    lines.append(".meas tran amp_en_to_wl_en_ns param='1e9*" + over("(t_wl_en_{data}-t_amp_en_{data})", reads) + "'")
     lines.append(".meas tran wl_en_to_sa_en_ns param='1e9*" + over("(t_sa_en_{data}-t_wl_en_{data})", reads) + "'")
+    lines.append(".meas tran wordline_peak_pct param='100*" + over("wordline_peak_{data}", reads) + "/vdd'")
+    lines.append(".meas tran bitline_low_v param='" + over("bitline_low_{data}", reads) + "'")
     lines.append(".meas tran sa_en_to_amp_en_ns param='1e9*" + over("(t_amp_en_low_{data}-t_sa_en_low_{data})", reads) + "'")
     lines.append(".meas tran sa_en_to_pre_n_ns param='1e9*" + over("(t_pre_n_low_{data}-t_sa_en_low_{data})", reads) + "'")
     lines.append(".meas tran wordline_to_pre_n_ns param='1e9*" + over("(t_pre_n_low_{data}-t_wordline_low_{data})", reads) + "'")

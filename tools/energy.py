@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# energy.py  per-block read energy of the fessa macro
+# energy.py  read energy of the fessa macro by group of nets
 # ----------------------------------------------------------------------------
+import argparse
+import csv
 import json
 import re
 import subprocess
@@ -13,20 +15,44 @@ CONFIG   = "signoff/fessa.toml"
 BENCH    = "read"
 CORNER   = "tt"
 BUILD    = "build/energy"
-OUT      = "build/work/energy/sim"
 SUPPLIES = ("vdd", "vpre")
 GROUND   = "vss"
 KIT      = "sky130_fd_sc_hd__"
+SLICE    = "fessa_slice"
+TIMING   = "fessa_timing"
 
-# budget lines of the architecture, by block and supply
-LINES = [
-    ("bitlines from vpre",                                 "fessa_slice",  "vpre"),
-    ("amplifiers, output latches, drivers and q loads",    "fessa_slice",  "vdd"),
-    ("control latches, col and row lines, clock, enables", "fessa_ctrl",   "vdd"),
-    ("delay chain and pre_n driver",                       "fessa_timing", "vdd"),
-    ("predecode, decode, wordline",                        "fessa_rowdec", "vdd"),
-    ("bias",                                               "fessa_bias",   "vdd"),
+# ============================================================================
+# Groups of nets
+# ============================================================================
+# The groups and budgets of the fessa architecture, section 6, in pJ.
+
+GROUPS = [
+    ("bitlines",   "bitlines and data lines from vpre",                   0.25),
+    ("wordline",   "wordline, decode, predecode, dummy wordline",         0.32),
+    ("clock",      "pre_n and clk_n",                                     0.26),
+    ("chain",      "chain stages and their MIMs",                         0.15),
+    ("column",     "col and col_n",                                       0.30),
+    ("latches",    "control latches",                                     0.18),
+    ("gates",      "wl_en and the control gates",                         0.20),
+    ("enables",    "sa_en, amp_en and their inverses in the slices",      0.27),
+    ("amplifier",  "amplifier current over its window",                   0.38),
+    ("restart",    "first-stage restart, vamp, output latch and driver",  0.12),
+    ("outputs",    "q loads and output drivers",                          0.32),
+    ("bias",       "bias and any replica level",                          0.10),
 ]
+
+# Nets charged from vdd inside the chain that belong to the precharge clock
+CLOCK_NETS = {"clk_n", "pre_n", "pre_mid"}
+
+# Nets whose supply current inside the chain is the dummy wordline's
+DUMMY_NET = re.compile(r"dummy")
+
+# Enable nets of the slice and their local inverses
+ENABLE_NET = re.compile(r"^(amp_en|sa_en|amp_start)(_n\w*)?$")
+
+# Channel nets of the tail and of the second stage's pull-downs, whose
+# current to vss is the amplifier's own
+AMPLIFIER_NET = re.compile(r"^(tail\w*|latch_in|balance)$")
 
 
 # ============================================================================
@@ -47,13 +73,28 @@ def ports(lines, name=r"\S+"):
     return header.split()[1], header.split()[2:]
 
 
+def is_mosfet(cell):
+    return "fet_" in cell.lower()
+
+
+def charged(nodes, supply):
+    # A device's supply current charges the net on the other side of its channel.
+    drain, _, source = nodes[:3]
+    others = [net for net in (drain, source) if net != supply]
+    return others[0].lower() if others else ""
+
+
 def write(path, lines, source):
     note = f"* Metered copy of {source.name}, made by tools/energy.py. Not for sign-off."
     path.write_text("\n".join([*lines[:1], note, *lines[1:]] if lines[0][:1] not in "*." else [note, *lines]) + "\n")
 
 
-def metered(lines, supplies, folder=None):
-    # The copies live in build/energy, so their includes are made absolute.
+def metered(lines, supplies, folder=None, devices=(), wanted=lambda supply, nodes: True):
+    # Each instance that touches a supply gets its own zero-volt meter. A kit
+    # MOSFET is metered on the supplies in `devices` where they reach its
+    # drain or source, and its body stays on the rail, because a meter in
+    # every body stalled the operating point. The copies live in build/energy,
+    # so their includes are made absolute.
     text, meters, inside = [], [], False
     for line in lines:
         words = line.split()
@@ -62,20 +103,78 @@ def metered(lines, supplies, folder=None):
         inside = (inside or line.lower().startswith(".subckt")) and not line.lower().startswith(".ends")
         if inside and line[:1].lower() == "x":
             name, nodes, cell = instance(line)
-            for supply in [net for net in supplies if net in nodes]:
-                line = re.sub(rf"(?<=\s){supply}(?=\s)", f"{supply}_{name}", line)
-                text.append(f"V{supply}_{name} {supply} {supply}_{name} 0")
-                meters.append((name, cell, supply, nodes))
+            if is_mosfet(cell):
+                for supply in dict.fromkeys(devices):
+                    if supply in (nodes[0], nodes[2]) and nodes[0] != nodes[2] and wanted(supply, nodes):
+                        head, *rest = line.split(None, 5)
+                        terminals = [f"{supply}_{name}" if net == supply else net for net in rest[:3]]
+                        line = " ".join([head, *terminals, *rest[3:]])
+                        text.append(f"V{supply}_{name} {supply} {supply}_{name} 0")
+                        meters.append((name, cell, supply, nodes))
+            else:
+                for supply in [net for net in supplies if net in nodes]:
+                    line = re.sub(rf"(?<=\s){supply}(?=\s)", f"{supply}_{name}", line)
+                    text.append(f"V{supply}_{name} {supply} {supply}_{name} 0")
+                    meters.append((name, cell, supply, nodes))
         text.append(line)
     return text, meters
+
+
+def slice_meter(supply, nodes):
+    # Ground is metered only under the amplifier's own current paths.
+    return supply != GROUND or device_group(supply, nodes) == "amplifier"
 
 
 # ============================================================================
 # Metered copy, deck and configuration
 # ============================================================================
 
-def build(project):
-    folder = project / BUILD
+def slice_netlist(project, folder, config, extracted):
+    # The schematic slice is metered inside its amplifier, the extracted one
+    # device by device, since its netlist is flat with the schematic's names.
+    cell = next(cell for cell in config["cell"] if cell["name"] == SLICE)
+    if extracted:
+        run = subprocess.run(["signoff", "extract", CONFIG, SLICE], cwd=project, capture_output=True, text=True)
+        source = project / "build/extracted" / f"{SLICE}.spice"
+        if run.returncode or not source.exists():
+            sys.exit(f"energy: signoff extract failed\n{run.stdout}{run.stderr}")
+        lines, meters = metered(lines_of(source), [], devices=["vdd", GROUND], wanted=slice_meter)
+        target = folder / f"{SLICE}_extracted.spice"
+        write(target, lines, source)
+        devices = [("", *meter) for meter in meters]
+    else:
+        source = project / "cells" / f"{SLICE}.spice"
+        text, devices = [], []
+        for line in lines_of(source):
+            words = line.split()
+            if words[:1] == [".include"]:
+                child = source.parent / words[1]
+                lines, meters = metered(lines_of(child), [], devices=["vdd", GROUND], wanted=slice_meter)
+                write(folder / child.name, lines, child)
+                line = f".include {folder / child.name}"
+                prefix = next((instance(other)[0] for other in lines_of(source) if other[:1].lower() == "x"
+                               and instance(other)[2] == ports(lines_of(child))[0]), "")
+                devices += [(prefix, *meter) for meter in meters]
+            text.append(line)
+        target = folder / f"{SLICE}.spice"
+        write(target, text, source)
+    for key in ("layout", "parasitics"):
+        cell.pop(key, None)
+    cell["schematic"] = str(target.relative_to(project))
+    return devices
+
+
+def timing_netlist(project, folder, config):
+    source = project / "cells" / f"{TIMING}.spice"
+    lines, meters = metered(lines_of(source), [], devices=["vdd"])
+    target = folder / source.name
+    write(target, lines, source)
+    config["cell"].append({"name": TIMING, "schematic": str(target.relative_to(project))})
+    return meters
+
+
+def build(project, extracted):
+    folder = project / BUILD / ("extracted" if extracted else "schematic")
     folder.mkdir(parents=True, exist_ok=True)
     config = tomllib.loads((project / CONFIG).read_text())
     bench = next(bench for bench in config["bench"] if bench["name"] == BENCH)
@@ -103,29 +202,27 @@ def build(project):
     logic["schematic"] = str((folder / logic_path.name).relative_to(project))
     write(folder / logic_path.name, logic_lines, logic_path)
 
-    # harness, a meter for each macro pin
-    driven = {instance(line)[1][-1] for line in harness if line[:1].lower() == "x" and line is not macro_line}
-    signals = [pin for port, pin in zip(macro_ports, pins) if port not in (*SUPPLIES, GROUND)]
-    text = []
-    for line in harness:
-        if line is macro_include:
-            line = f".include {folder / macro_path.name}"
-        elif line is macro_line:
-            for pin in signals:
-                line = re.sub(rf"(?<=\s){pin}(?=\s)", f"{pin}_pin", line)
-                text.append(f"Vpin_{pin} {pin} {pin}_pin 0")
-        text.append(line)
+    # slice and chain, a meter for each device
+    devices = slice_netlist(project, folder, config, extracted)
+    chain = timing_netlist(project, folder, config)
+    slices = [block[0] for block in blocks if block[1] == SLICE and block[2] == "vdd"]
+    timing = next(block[0] for block in blocks if block[1] == TIMING)
+
+    # harness, pointed at the metered macro
+    text = [f".include {folder / macro_path.name}" if line is macro_include else line for line in harness]
     write(folder / harness_path.name, text, harness_path)
 
     # deck, the bench's own windows for every meter
-    # A vpre meter's net charge hides what flows back into vpre, so its negative part is kept apart.
-    # Driven pins count the charge into the macro, which vbench pays, and the q pins the charge out.
+    # Every probe is a plain current. ngspice makes a behavioural source of each par() in a measure,
+    # and 66 of them on the meters left the operating point in gmin stepping for over half an hour.
     windows = re.findall(r"(?im)^\.meas tran charge_vdd_(\w+) integ i\(vdd\) from=(\S+) to=(\S+)", deck)
     probes = [(f"block_{supply}_{name}", f"i(v.{macro}.v{supply}_{name})") for name, _, supply, _ in blocks]
-    probes += [(f"returned_{name}", f"par('min(i(v.{macro}.vvpre_{name}),0)')")
-               for name, _, supply, _ in blocks if supply == "vpre"]
     probes += [(f"cell_{name}", f"i(v.{macro}.{logic_block}.v{logic_vdd}_{name})") for name, _, _, _ in cells]
-    probes += [(f"pin_{pin}", f"par('{'max' if pin in driven else 'min'}(i(vpin_{pin}),0)')") for pin in signals]
+    for block in slices:
+        for prefix, name, _, supply, _ in devices:
+            path = ".".join(part for part in (macro, block, prefix) if part)
+            probes.append((f"device_{supply}_{block}_{prefix}_{name}", f"i(v.{path}.v{supply}_{name})"))
+    probes += [(f"chain_{name}", f"i(v.{macro}.{timing}.vvdd_{name})") for name, _, _, _ in chain]
     measures = ["* meters, added by tools/energy.py"] + [f".meas tran volts_{supply} param='{supply}'" for supply in SUPPLIES]
     measures += [f".meas tran q_{name}_{read} integ {probe} from={start} to={end}"
                  for read, start, end in windows for name, probe in probes]
@@ -135,13 +232,13 @@ def build(project):
     write(folder / deck_path.name, deck.split("\n"), deck_path)
 
     # configuration, the read bench alone on the metered netlists
-    # signoff supplies fessa_ctrl from the configuration and drops a deck's own copy, so the metered
-    # logic enters through a copy of the configuration that names it.
+    # signoff supplies fessa_ctrl, the slice and the chain from the configuration and drops a deck's own
+    # copies, so the metered netlists enter through a copy of the configuration that names them.
     config = {key: value for key, value in config.items() if key not in ("spec", "fault", "goal")}
     config["bench"] = [dict(bench, deck=str((folder / deck_path.name).relative_to(project)))]
     (folder / "fessa.toml").write_text(toml(config))
-    return {"blocks": blocks, "cells": cells, "logic": logic_block, "driven": driven, "signals": signals,
-            "reads": [read for read, _, _ in windows]}
+    return {"blocks": blocks, "cells": cells, "logic": logic_block, "reads": [read for read, _, _ in windows],
+            "devices": devices, "slices": slices, "chain": chain, "timing": timing}
 
 
 def toml(config):
@@ -157,19 +254,67 @@ def toml(config):
 
 
 # ============================================================================
+# Grouping
+# ============================================================================
+
+def logic_groups(cells):
+    # Latches by kind, the column drivers and every cell that feeds only them,
+    # the enable drivers, and the rest as wl_en and the gates.
+    outputs = {name: nodes[-1] for name, _, _, nodes in cells}
+    readers = {}
+    for name, _, _, nodes in cells:
+        for net in nodes[:-1]:
+            readers.setdefault(net, set()).add(name)
+    group = {}
+    for name, cell, _, nodes in cells:
+        if re.search(r"__dl", cell):
+            group[name] = "latches"
+        elif outputs[name] in ("col", "col_n"):
+            group[name] = "column"
+        elif outputs[name] in ("amp_en", "sa_en"):
+            group[name] = "enables"
+    changed = True
+    while changed:
+        changed = False
+        for name in outputs:
+            users = readers.get(outputs[name], set())
+            if name not in group and users and all(group.get(user) == "column" for user in users):
+                group[name] = "column"
+                changed = True
+    return {name: group.get(name, "gates") for name in outputs}
+
+
+def device_group(supply, nodes):
+    net = re.sub(r"^xsa[_.]", "", charged(nodes, supply))
+    if supply == GROUND:
+        return "amplifier" if AMPLIFIER_NET.match(net) else None
+    if net == "q":
+        return "outputs"
+    return "enables" if ENABLE_NET.match(net) else "slice"
+
+
+def chain_group(nodes):
+    net = charged(nodes, "vdd")
+    if net in CLOCK_NETS:
+        return "clock"
+    return "wordline" if DUMMY_NET.search(net) else "chain"
+
+
+# ============================================================================
 # Run and report
 # ============================================================================
 
-def simulate(project):
-    command = ["signoff", "sim", f"{BUILD}/fessa.toml", BENCH, "--corner", CORNER, "--out", OUT]
+def simulate(project, out, extracted):
+    config = f"{BUILD}/{'extracted' if extracted else 'schematic'}/fessa.toml"
+    command = ["signoff", "sim", config, BENCH, "--corner", CORNER, "--schematic", "--out", out]
     run = subprocess.run(command, cwd=project, capture_output=True, text=True)
-    log = project / OUT / "spec" / BENCH / CORNER / "run.log"
+    log = project / out / "spec" / BENCH / CORNER / "run.log"
     if not log.exists() or not re.search(r"(?m)^energy_pj\s*=", log := log.read_text()):
         sys.exit(f"energy: the metered read bench gave no energy_pj\n{run.stdout}{run.stderr}")
     return {name.lower(): float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)", log)}
 
 
-def report(values, meters):
+def report(values, meters, table):
     reads = meters["reads"]
 
     def energy(name, supply="vdd", sign=1):
@@ -178,60 +323,106 @@ def report(values, meters):
     def total(rows):
         return [sum(column) for column in zip(*rows)] if rows else [0.0] * len(reads)
 
-    def row(label, figures):
-        print(f"  {label:<54}" + "".join(f"{round(figure, 3) + 0:>9.3f}" for figure in figures))
+    def minus(left, right):
+        return [a - b for a, b in zip(left, right)]
 
-    print(f"Read energy at {CORNER} in pJ")
-    print(f"  {'':<54}" + "".join(f"{read:>9}" for read in reads))
+    def row(label, figures, budget=None):
+        tail = f"{budget:>9.2f}" if budget is not None else ""
+        print(f"  {label:<56}" + "".join(f"{round(figure, 3) + 0:>9.3f}" for figure in figures) + tail)
 
-    # budget lines
-    print("\nBudget lines")
     blocks = {(name, supply): energy(f"block_{supply}_{name}", supply) for name, _, supply, _ in meters["blocks"]}
     kinds = {(name, supply): cell for name, cell, supply, _ in meters["blocks"]}
-    for label, cell, supply in LINES:
-        row(label, total([blocks[key] for key in blocks if kinds[key] == cell and key[1] == supply]))
-    for key in blocks:
-        if (kinds[key], key[1]) not in [(cell, supply) for _, cell, supply in LINES]:
-            row(f"{kinds[key]} from {key[1]}, no budget line", blocks[key])
-    whole = total(list(blocks.values()))
-    # The read bench gives each read its own figure and energy_pj as the larger.
-    bench = [values.get("energy_zeros_pj", values["energy_pj"]), values["energy_ones_pj"]]
-    row("sum of the block meters", whole)
+
+    def block_total(cell, supply):
+        return total([blocks[key] for key in blocks if kinds[key] == cell and key[1] == supply])
+
+    groups = {key: [0.0] * len(reads) for key, _, _ in GROUPS}
+
+    def add(key, figures):
+        groups[key] = [a + b for a, b in zip(groups[key], figures)]
+
+    # rails and whole blocks
+    add("bitlines", block_total(SLICE, "vpre"))
+    add("wordline", block_total("fessa_rowdec", "vdd"))
+    add("bias", block_total("fessa_bias", "vdd"))
+
+    # control logic by kit cell
+    logic = logic_groups(meters["cells"])
+    for name, _, _, _ in meters["cells"]:
+        add(logic[name], energy(f"cell_{name}"))
+    inside = total([energy(f"cell_{name}") for name, _, _, _ in meters["cells"]])
+    add("gates", minus(blocks[meters["logic"], "vdd"], inside))
+
+    # chain by charged net
+    chain = {}
+    for name, _, _, nodes in meters["chain"]:
+        chain.setdefault(chain_group(nodes), []).append(energy(f"chain_{name}"))
+    for key, rows in chain.items():
+        add(key, total(rows))
+    add("chain", minus(block_total(TIMING, "vdd"), total([rows for group in chain.values() for rows in group])))
+
+    # slices by charged net
+    parts, nets = {"enables": [], "amplifier": [], "outputs": []}, {}
+    for block in meters["slices"]:
+        for prefix, name, _, supply, nodes in meters["devices"]:
+            figures = energy(f"device_{supply}_{block}_{prefix}_{name}", "vdd", -1 if supply == GROUND else 1)
+            kind = device_group(supply, nodes)
+            if kind in parts:
+                parts[kind].append(figures)
+            if supply == "vdd":
+                net = charged(nodes, supply) or "(supply to supply)"
+                nets[net] = [a + b for a, b in zip(nets.get(net, [0.0] * len(reads)), figures)]
+    # The amplifier's current to ground came from vdd through the slice, so
+    # the rest of the slice's vdd charge is the restart, latch and driver.
+    rest = block_total(SLICE, "vdd")
+    for key, rows in parts.items():
+        add(key, total(rows))
+        rest = minus(rest, total(rows))
+    add("restart", rest)
+
+    # table
+    print(f"Read energy at {CORNER} by group of nets, in pJ")
+    print(f"  {'':<56}" + "".join(f"{read:>9}" for read in reads) + f"{'budget':>9}")
+    for key, label, budget in GROUPS:
+        row(label, groups[key], budget)
+    whole = total(list(groups.values()))
+    bench = [values[f"energy_{read}_pj"] for read in reads]
+    row("sum of the groups", whole, sum(budget for _, _, budget in GROUPS))
     row("energy of each read in the read bench", bench)
-    row("held by no meter", [part - meter for part, meter in zip(bench, whole)])
+    row("held by no meter", minus(bench, whole))
 
-    # between the rails
-    print("\nBetween vdd and vpre")
-    slices = [name for name, supply in blocks if supply == "vpre"]
-    returned = total([energy(f"returned_{name}", "vpre", -1) for name in slices])
-    row("returned into vpre by the slices", returned)
-    net = total([blocks[name, "vpre"] for name in slices])
-    row("drawn from vpre by the slices", [part + back for part, back in zip(net, returned)])
+    print("\nSlice supply charge by charged net, eight slices")
+    for net in sorted(nets, key=lambda net: -max(nets[net])):
+        if max(abs(figure) for figure in nets[net]) >= 0.001:
+            row(net, nets[net])
 
-    # synthesised logic
     print("\nControl logic by kit cell and output net")
     cells = {(name, cell.replace(KIT, ""), nodes[-1]): energy(f"cell_{name}") for name, cell, _, nodes in meters["cells"]}
     for key in sorted(cells, key=lambda key: -cells[key][0]):
-        row(" ".join(key), cells[key])
-    inside = total(list(cells.values()))
-    row("outside the kit cells", [block - part for block, part in zip(blocks[meters["logic"], "vdd"], inside)])
+        row(" ".join(key) + f" ({logic[key[0]]})", cells[key])
 
-    # macro pins
-    print("\nMacro pins, from vbench into the inputs and from the macro into the q loads")
-    groups = {}
-    for pin in meters["signals"]:
-        groups.setdefault(re.sub(r"\d+$", "", pin), []).append(pin)
-    for group, pins in groups.items():
-        inward = pins[0] in meters["driven"]
-        direction = "into" if inward else "out of"
-        label = f"{group}, {len(pins)} pin{'s' * (len(pins) > 1)}, {direction} the macro"
-        row(label, total([energy(f"pin_{pin}", sign=1 if inward else -1) for pin in pins]))
-    row("all inputs, paid by the bench", total([energy(f"pin_{pin}") for pin in meters["signals"] if pin in meters["driven"]]))
+    print("\nChain by charged net")
+    for name, _, _, nodes in sorted(meters["chain"], key=lambda meter: -energy(f"chain_{meter[0]}")[0]):
+        figures = energy(f"chain_{name}")
+        if max(abs(figure) for figure in figures) >= 0.001:
+            row(f"{name} {charged(nodes, 'vdd')} ({chain_group(nodes)})", figures)
+
+    with open(table, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["group", "label", *[f"{read}_pj" for read in reads], "budget_pj"])
+        for key, label, budget in GROUPS:
+            writer.writerow([key, label, *[f"{figure:.4f}" for figure in groups[key]], f"{budget:.2f}"])
+        writer.writerow(["bench", "energy of each read in the read bench", *[f"{figure:.4f}" for figure in bench], ""])
 
 
 if __name__ == "__main__":
-    project = Path(sys.argv[1] if len(sys.argv) > 1 else ".").resolve()
-    meters = build(project)
-    values = simulate(project)
-    print(f"Run in {project / OUT}")
-    report(values, meters)
+    parser = argparse.ArgumentParser(description="read energy by group of nets")
+    parser.add_argument("project", nargs="?", default=".")
+    parser.add_argument("--schematic", action="store_true", help="the schematic slice in place of the extracted one")
+    arguments = parser.parse_args()
+    project = Path(arguments.project).resolve()
+    out = "build/work/energy/" + ("schematic" if arguments.schematic else "extracted")
+    meters = build(project, not arguments.schematic)
+    values = simulate(project, out, not arguments.schematic)
+    print(f"Run in {project / out}")
+    report(values, meters, project / out / "groups.csv")

@@ -46,9 +46,9 @@ def text():
         f".subckt fessa_macro clk rst_n cs we {bus('a', 5)} {bus('d', BITS)} {bus('q', BITS)} vdd vpre vss",
         "",
         "* control and timing",
-        f"Xctrl clk rst_n cs we {bus('a', 5)} {bus('d', BITS)} wl_pulse split_tap sae_pulse amp_end {bus('row', 4)} col col_n "
+        f"Xctrl clk rst_n cs we {bus('a', 5)} {bus('d', BITS)} wl_pulse split_tap amp_start sae_pulse amp_end {bus('row', 4)} col col_n "
         f"{bus('wdata', BITS)} wl_en wd_en amp_en sa_en vdd vss fessa_ctrl",
-        "Xtiming clk wl_pulse split_tap sae_pulse amp_end pre_n vdd vss fessa_timing",
+        "Xtiming clk wl_en vbias wl_pulse split_tap amp_start sae_pulse amp_end pre_n vdd vss fessa_timing",
         "Xbias vbias vdd vss fessa_bias",
         "",
         "* rows",

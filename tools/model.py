@@ -288,10 +288,10 @@ def control_run(folder, header, netlist, vdd):
 
     text = deck_header("control and rows", header, netlist, kit_cell("sky130_fd_sc_hd__clkbuf_4", netlist))
     text += drivers(stimulus)
-    text += ("\nXctrl clk rst_n cs we a4 a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 wl_pulse split_tap sae_pulse amp_end "
-             "row3 row2 row1 row0 col col_n wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 "
+    text += ("\nXctrl clk rst_n cs we a4 a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 wl_pulse split_tap amp_start sae_pulse "
+             "amp_end row3 row2 row1 row0 col col_n wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 "
              "wl_en wd_en amp_en sa_en vdd 0 fessa_ctrl\n"
-             "Xtiming clk wl_pulse split_tap sae_pulse amp_end pre_n vdd 0 fessa_timing\n"
+             "Xtiming clk wl_en vbias wl_pulse split_tap amp_start sae_pulse amp_end pre_n vdd 0 fessa_timing\n"
              "Xbias vbias vdd 0 fessa_bias\n"
              "Xrowdec row3 row2 row1 row0 wl_en " + " ".join(f"wl{r}" for r in range(16)) + " vdd 0 fessa_rowdec\n")
     text += "".join(f"Xcell{c} vpre vpre wl15 vdd 0 fessa_bitcell\n" for c in range(16))
@@ -312,6 +312,7 @@ def control_run(folder, header, netlist, vdd):
     m.when("t_split_fall", "v(split_tap)", half, "fall", clk_fall_ns)
     m.when("t_sae_rise", "v(sae_pulse)", half, "rise", read_ns)
     m.when("t_sae_fall", "v(sae_pulse)", half, "fall", read_ns)
+    m.when("t_amp_start_rise", "v(amp_start)", half, "rise", read_ns)
     m.when("t_amp_end_rise", "v(amp_end)", half, "rise", read_ns)
     m.when("t_pre_n_rise", "v(pre_n)", half, "rise", read_ns)
     m.when("t_pre_n_fall", "v(pre_n)", half, "fall", clk_fall_ns)
@@ -338,6 +339,7 @@ def control_run(folder, header, netlist, vdd):
         "SPLIT_TAP_RISE_NS": ns(t["t_split_rise"] - t["t_clk"]),
         "SAE_PULSE_RISE_NS": ns(t["t_sae_rise"] - t["t_clk"]),
         "SAE_PULSE_FALL_NS": ns(t["t_sae_fall"] - t["t_clk"]),
+        "AMP_START_RISE_NS": ns(t["t_amp_start_rise"] - t["t_clk"]),
         "AMP_END_RISE_NS":   ns(t["t_amp_end_rise"] - t["t_clk"]),
         "PRE_N_RISE_NS":     ns(t["t_pre_n_rise"] - t["t_clk"]),
         "CHAIN_RESET_NS":    ns(t["t_split_fall"] - t["t_clk_fall"]),
@@ -346,7 +348,7 @@ def control_run(folder, header, netlist, vdd):
         "WL_EN_FALL_NS":     ns(t["t_wl_en_fall"] - t["t_split_rise"]),
         "WD_EN_RISE_NS":     ns(t["t_wd_en_rise"] - t["t_write_wl_pulse_rise"]),
         "WD_EN_FALL_NS":     ns(t["t_wd_en_fall"] - t["t_write_wl_pulse_fall"]),
-        "AMP_EN_RISE_NS":    ns(t["t_amp_en_rise"] - t["t_clk"]),
+        "AMP_EN_RISE_NS":    ns(t["t_amp_en_rise"] - t["t_amp_start_rise"]),
         "AMP_EN_FALL_NS":    ns(t["t_amp_en_fall"] - t["t_amp_end_rise"]),
         "SA_EN_RISE_NS":     ns(t["t_sa_en_rise"] - t["t_sae_rise"]),
         "SA_EN_FALL_NS":     ns(t["t_sa_en_fall"] - t["t_sae_fall"]),
@@ -454,9 +456,9 @@ def column_run(folder, header, netlist, vdd, vpre, control):
 
 def amplifier_run(folder, header, netlist, vdd, vpre, control):
     half = vdd / 2
-    wordline_after_ns = control["WL_PULSE_RISE_NS"] + control["WL_EN_RISE_NS"] + control["WORDLINE_RISE_NS"] \
-        - control["AMP_EN_RISE_NS"]
-    sense_after_ns = control["SAE_PULSE_RISE_NS"] + control["SA_EN_RISE_NS"] - control["AMP_EN_RISE_NS"]
+    amp_en_ns = control["AMP_START_RISE_NS"] + control["AMP_EN_RISE_NS"]
+    wordline_after_ns = control["WL_PULSE_RISE_NS"] + control["WL_EN_RISE_NS"] + control["WORDLINE_RISE_NS"] - amp_en_ns
+    sense_after_ns = control["SAE_PULSE_RISE_NS"] + control["SA_EN_RISE_NS"] - amp_en_ns
 
     def pulse(start, stop):
         return f"{start:g}n 0 {start + 0.1:g}n {{vdd}} {stop:g}n {{vdd}} {stop + 0.1:g}n 0"
@@ -648,6 +650,7 @@ PARAMETERS = [
         ("SPLIT_TAP_RISE_NS", "ns", "split_tap rises"),
         ("SAE_PULSE_RISE_NS", "ns", "sae_pulse rises"),
         ("SAE_PULSE_FALL_NS", "ns", "sae_pulse falls"),
+        ("AMP_START_RISE_NS", "ns", "amp_start rises"),
         ("AMP_END_RISE_NS", "ns", "amp_end rises"),
         ("PRE_N_RISE_NS", "ns", "precharge off"),
         ("CHAIN_RESET_NS", "ns", "taps fall after clk falls"),
@@ -658,7 +661,7 @@ PARAMETERS = [
         ("WL_EN_FALL_NS", "ns", "split_tap to wl_en low"),
         ("WD_EN_RISE_NS", "ns", "wl_pulse to wd_en"),
         ("WD_EN_FALL_NS", "ns", "wl_pulse low to wd_en low"),
-        ("AMP_EN_RISE_NS", "ns", "clk to amp_en"),
+        ("AMP_EN_RISE_NS", "ns", "amp_start to amp_en"),
         ("AMP_EN_FALL_NS", "ns", "amp_end to amp_en low"),
         ("SA_EN_RISE_NS", "ns", "sae_pulse to sa_en"),
         ("SA_EN_FALL_NS", "ns", "sae_pulse low to sa_en low"),
