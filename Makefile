@@ -46,7 +46,9 @@ pattern: all
 	$(SIGNOFF) sim $(CONFIG) pattern --corner tt
 
 energy: all
-	$(PYTHON) tools/energy.py .
+	$(PYTHON) tools/energy.py . > build/energy_extracted.txt
+	$(PYTHON) tools/energy.py . --schematic > build/energy_schematic.txt
+	cat build/energy_extracted.txt build/energy_schematic.txt
 
 # The committed model parameters come from the model bench at tt
 model-parameters: all

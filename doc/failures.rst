@@ -8,9 +8,11 @@ fessa design failures
 
 Each entry gives a failure met while designing, its cause and its fix. The
 blocks are in the order of the signal path. The figures of sections 1 to 6
-come from ngspice runs on schematic netlists, those of sections 7 to 9
-from runs with the drawn and extracted slice, and those of section 10 from
-the stock flow's OpenSTA reports. Each entry names its bench.
+come from ngspice runs on schematic netlists unless the entry names the
+drawn and extracted slice, those of sections 7 to 9 from runs with the
+drawn and extracted slice, those of section 10 from the stock flow's
+OpenSTA reports, and those of section 11 from the metered read bench.
+Each entry names its bench.
 Figures of a block's own bench (timing, rowdec, headroom) are from
 ``signoff sim signoff/fessa.toml BENCH --corner C``. Figures of the
 amplifier before it was placed in the macro are from a stand-alone
@@ -63,6 +65,53 @@ amplifier deck with its bias, outside the committed benches.
    stage that sets the pulse width now has a 2.3 um channel in place of
    1.3 um, which gives 0.64 ns at ff and 0.85 ns at tt in the timing bench.
    The tail runs longer with it, which costs energy.
+
+2.5 Sense pulse cut short by charge sharing
+   The first tracked sense pulse was 0.17 ns at tt against an aim of
+   0.5 ns in the timing bench. The precharged ramp shares its charge with
+   the tail copies' drain node, which rests at 0 V before the enable
+   opens, and about a third of the swing is lost at once. XC2 was raised
+   from 1.00 to 1.37 um, and later to the value of entry 2.11.
+
+2.6 Split tap slow into its load
+   split_tap stayed 134 mV short of vdd 0.2 ns after it rose, because a
+   minimum inverter drives its 15 fF slowly. Its PMOS is now 1.68 um.
+
+2.7 Sense pulse rising slowly at ss
+   The pulse gate's series PMOS of 1.5 um let sae_pulse rise so slowly at
+   ss that the timing bench read 110 mV of early glitch. They are now
+   2.5 um.
+
+2.8 Precharge droop at fs
+   Narrowing the pre_n NMOS stack to 1.5 um left a 170 mV droop at fs in
+   the timing bench. The stack is back at 2.0 um and amp_end_n's PMOS at
+   1.68 um.
+
+2.9 Wordline tap to sense pulse short at ff
+   Shortening the split stage left 0.534 ns from wl_pulse to sae_pulse at
+   ff against the 0.5 ns row. The first sense-start inverter's NMOS is now
+   0.30 um long, which gives 0.558 ns and leaves the wordline alone.
+
+2.10 Read wordline held open by its close path
+   The dummy wordline's stage fires within about 0.1 ns of the far
+   wordline's rise, but split_tap then reaches the wordline through the
+   control gate, the wl_en buffer and the decoder, about 0.55 ns at tt. A
+   cell discharges its bitline at about 4 V per ns, so the selected
+   bitline falls to 0.25 V at tt (read bench, extracted slice) whatever
+   the stage's own MIM, and the bitline line of the energy budget (0.25 pJ
+   for a bitline above 0.8 V) is out of reach through this path. Closing
+   the wordline at the row drivers would need a decoder with its own close
+   input. This is not fixed.
+
+2.11 Sense pulse set by the drawn slice at ff
+   The tail-copy stage follows the tail current, but the drawn amplifier's
+   read of a zero at ff is set by its mirror node settling, which the tail
+   current does not follow. With XC2 at 2.7 um the sense bench on the
+   extracted slice gave a pulse of 1.01 times the decision at ff and 1.52
+   at tt. XC2 is now 3.0 um, which gives 1.23 at ff, 1.29 at fs and 1.84
+   at tt, a 1.86 ns pulse at tt in the timing bench. The pulse at tt is
+   therefore about half as long again as the read needs there, which is
+   the cost that the plan gives for a tail-copy pulse.
 
 3. Row decoder
 ==============
@@ -261,6 +310,70 @@ amplifier deck with its bias, outside the committed benches.
    stays open with that figure, and the energy document gives its
    breakdown.
 
+4.18 Mirror sources tied to vdd
+   With no mirror source switch, the first-stage nodes drifted up to
+   about 1.35 V at tt between reads, 0.35 V above their operating level,
+   and had not come down through the 10 uA tail by sa_en, so no read of a
+   one was decided (stand-alone amplifier deck). The switch stays.
+
+4.19 Foot switch under the second stage
+   A switch under the second stage kept vamp from draining between reads,
+   but the first-stage nodes then rested at 1.21 V against about 0.95 V at
+   tt, and the first read after reset was wrong. It was removed, so the
+   second stage drains vamp between reads again.
+
+4.20 Second-stage equalizer removed
+   Without it latch_in rested about 0.5 V from balance and only 3 of 4
+   decisions came out at tt. It was restored.
+
+4.21 Second-stage equalizer off at ss
+   Near 0.9 V at 1.62 V both its regular PMOS and its NMOS are off. The
+   PMOS is now lvt.
+
+4.22 Latch threshold far above balance
+   The output latch's input inverter trips near 1.2 V at tt while balance
+   sits at 0.8 V, so the latch reads a one as soon as sa_en opens it and a
+   read of a zero must lift latch_in by 0.4 V through the 2.5 uA second
+   stage, 0.72 ns against 0.26 ns for a one. Resizing the inverter moved
+   the slow case from one corner to another (3 of 4 decisions at ss or sf
+   in each trial), so the inverter was kept and the sense pulse covers the
+   slower read.
+
+4.23 Regenerative second stage too slow
+   Cross-coupling the second stage's NMOS loads made latch_in swing from
+   rail to rail, but at 2.5 uA into about 10 fF it regenerated over
+   0.6 ns, and after a long rest its nodes sat near 0.2 V with the second
+   stage starved, so q read a one on every read. It was not kept.
+
+4.24 First stage free from amp_en
+   Without the first-stage equalizer the mirror node, with four mirror
+   gates on it, and stage1 restarted 250 mV apart, and stage1 never caught
+   up within the window. The equalizer stays.
+
+4.25 First-stage nodes held at vbias between reads
+   NMOS switches held the mirror and balance nodes at vbias while amp_en
+   was low, so each read restarted them upward through the strong PMOS.
+   On the drawn slice the mirror node at ff must then climb from 0.69 V to
+   about 1.2 V, and at the end of every read the sixteen held nodes of the
+   eight slices return about 100 fC to the 1 pF decoupling of vbias. The
+   tail current and the tail-copy pulse then changed from read to read. In
+   the read bench at tt the first read after reset and the read after the
+   idle cycles kept sa_en high until clk fell, sa_en fell 0.30 ns after
+   amp_en, and the read after idle took 3.50 ns. The switches were
+   removed.
+
+4.26 Half the tail current
+   With two tail units (10 uA) the drawn slice's mirror node, 62 fF with
+   its wiring, settled so slowly at ff that reads of zeros were never
+   decided within any pulse (sense bench, extracted slice, 2 of 4). Four
+   units, 20 uA, decide all four.
+
+4.27 Mirror and source switch sized for half the tail
+   At 20 uA the 1.00 by 1.50 um mirror units and the 1.00 um source switch
+   took the saturation margin to -21 mV at ss and -147 mV at sf (headroom
+   bench). The mirror is back at 1.50 by 1.00 um units and the switch at
+   3.00 um, which give 90 mV at sf.
+
 5. Benches
 ==========
 
@@ -289,6 +402,13 @@ amplifier deck with its bias, outside the committed benches.
    lvt precharge PMOS already passes 136 nA at fs, so the threshold
    measure found no crossing. The sweep now starts with the gate 0.6 V
    above vpre.
+
+5.6 Sense bench split lost with the wordline
+   The sense bench shaped its bitline split with wl_pulse, which now runs
+   from the wordline's start to amp_end. A split that followed wl_en
+   instead fell back to zero as the wordline closed, before sa_en, whereas
+   a real bitline floats and keeps its split. The split again follows
+   wl_pulse.
 
 6. Offset tool
 ==============
@@ -351,6 +471,13 @@ amplifier deck with its bias, outside the committed benches.
    3.2 to a 3.8 um channel. Tried on the extracted netlist with the
    devices resized in place, these changes gave four of four decisions
    with 0.23 ns of margin or more at every corner.
+
+7.6 Inverter's ground join against its own gate pad
+   The first redraw of the lean amplifier left a 0.005 um sliver of li
+   where the amp_en_n inverter's vss join met its own gate pad (li.1),
+   a via of the new vbias track 0.13 um from the amp_en_n pad's via
+   (met1.2), and amp_en shorted to vss in LVS. The inverter's gate pad
+   moved to the right and the amp_en_n track back to x = 0.25 um.
 
 8. Model
 ========
@@ -417,3 +544,20 @@ amplifier deck with its bias, outside the committed benches.
    On a 60 um die the routed wires added 121 ps to wl_pulse to wl_en at
    the slow corner and left 38 ps of its bound. The die is now the
    smallest that the kit grid's straps fit, 45.54 by 43.52 um.
+
+11. Energy breakdown
+====================
+
+11.1 Meters in every body
+   The first breakdown by group of nets put a zero-volt meter on every
+   supply pin of every device in the slices and the chain, bodies
+   included. The metered read bench then stayed in the operating point's
+   gmin stepping for over half an hour. Meters now sit only on drains and
+   sources, and bodies stay on their rails.
+
+11.2 Behavioural measures on the meters
+   The breakdown still stalled in the operating point with 66 measures of
+   the form par('max(i(meter),0)') on the pin and vpre meters, which
+   ngspice builds as behavioural sources. Every probe is now a plain
+   current, and the q loads are read from the output drivers' own meters.
+

@@ -121,7 +121,13 @@ SA_EN_N_X       = 4.75
 Q_X             = 4.80
 RESET_VDD_X     = 3.28
 HOLD_X          = 4.30
-NARROW_NETS     = ("mirror", "stage1", "tail", "vamp", "balance", "latch_in")
+NARROW_NETS     = ("mirror", "stage1", "tail", "vamp", "balance", "latch_in", "sa_en", "sa_en_n", "amp_en_n")
+
+# The amp_en and sa_en lines across the slice are narrower than the straps,
+# which widens the gap between them and cuts their coupling to each other.
+# The latch's short enable lines keep strap width, since a narrow line
+# between its wide pads leaves metal 1 notches under 0.14 um.
+ENABLE_LINE     = 0.17
 
 # second-stage pairs, centres either side of the axis
 # The drain bars stay on the balance and latch_in tracks. The PMOS split is
@@ -448,10 +454,10 @@ def drop(cell, x, y0, y1):
     stack(cell, x, y1, "li", "m1")
 
 
-def line(cell, y, xs, full=False):
+def line(cell, y, xs, full=False, width=STRAP):
     """A corridor line of metal 1 over the vias and mcons at xs, or across the cell."""
     x0, x1 = (0, WIDTH) if full else (min(xs) - VIA_PAD, max(xs) + VIA_PAD)
-    strap(cell, y, x0, x1)
+    wire(cell, "m1", x0, y, x1, y, width)
 
 
 def corridor(bottom, count, gaps=()):
@@ -692,8 +698,8 @@ def enables(cell, tracks, vbias_y, vss_y):
 
     # corridor
     amp_en_y, sa_en_y = corridor(enable.bottom, 2)
-    line(cell, amp_en_y, [], full=True)
-    line(cell, sa_en_y, [], full=True)
+    line(cell, amp_en_y, [], full=True, width=ENABLE_LINE)
+    line(cell, sa_en_y, [], full=True, width=ENABLE_LINE)
     via_on(cell, tracks, "sa_en", SA_EN_X, sa_en_y)
     label(cell, "m1", 0.20, amp_en_y, "amp_en")
     label(cell, "m1", 0.20, sa_en_y, "sa_en")

@@ -14,58 +14,59 @@ localparam real    VPRE_V                   = 1.200000;  // V      bitline prech
 // Delay chain, from the clk edge
 // ============================================================================
 
-localparam real    WL_PULSE_RISE_NS         = 0.083000;  // ns     wl_pulse rises
-localparam real    WL_PULSE_FALL_NS         = 2.648500;  // ns     wl_pulse falls at the last tap
-localparam real    SPLIT_TAP_RISE_NS        = 0.563300;  // ns     split_tap rises
-localparam real    SAE_PULSE_RISE_NS        = 0.922400;  // ns     sae_pulse rises
-localparam real    SAE_PULSE_FALL_NS        = 2.310600;  // ns     sae_pulse falls
-localparam real    AMP_END_RISE_NS          = 2.558800;  // ns     amp_end rises
-localparam real    PRE_N_RISE_NS            = 0.118800;  // ns     precharge off
-localparam real    CHAIN_RESET_NS           = 0.288100;  // ns     taps fall after clk falls
-localparam real    PRE_N_FALL_NS            = 1.150600;  // ns     precharge on after clk falls
+localparam real    WL_PULSE_RISE_NS         = 0.287900;  // ns     wl_pulse rises
+localparam real    WL_PULSE_FALL_NS         = 2.720000;  // ns     wl_pulse falls at the last tap
+localparam real    SPLIT_TAP_RISE_NS        = 0.799500;  // ns     split_tap rises
+localparam real    SAE_PULSE_RISE_NS        = 0.900900;  // ns     sae_pulse rises
+localparam real    SAE_PULSE_FALL_NS        = 2.423500;  // ns     sae_pulse falls
+localparam real    AMP_START_RISE_NS        = 0.080100;  // ns     amp_start rises
+localparam real    AMP_END_RISE_NS          = 2.684500;  // ns     amp_end rises
+localparam real    PRE_N_RISE_NS            = 0.235500;  // ns     precharge off
+localparam real    CHAIN_RESET_NS           = 0.203500;  // ns     taps fall after clk falls
+localparam real    PRE_N_FALL_NS            = 1.065800;  // ns     precharge on after clk falls
 
 // ============================================================================
 // Control gates and drivers, into their loads
 // ============================================================================
 
-localparam real    WL_EN_RISE_NS            = 0.316200;  // ns     wl_pulse to wl_en
-localparam real    WL_EN_FALL_NS            = 0.195800;  // ns     split_tap to wl_en low
-localparam real    WD_EN_RISE_NS            = 0.327500;  // ns     wl_pulse to wd_en
-localparam real    WD_EN_FALL_NS            = 0.275900;  // ns     wl_pulse low to wd_en low
-localparam real    AMP_EN_RISE_NS           = 0.383300;  // ns     clk to amp_en
-localparam real    AMP_EN_FALL_NS           = 0.215800;  // ns     amp_end to amp_en low
-localparam real    SA_EN_RISE_NS            = 0.405600;  // ns     sae_pulse to sa_en
-localparam real    SA_EN_FALL_NS            = 0.300400;  // ns     sae_pulse low to sa_en low
+localparam real    WL_EN_RISE_NS            = 0.314600;  // ns     wl_pulse to wl_en
+localparam real    WL_EN_FALL_NS            = 0.191900;  // ns     split_tap to wl_en low
+localparam real    WD_EN_RISE_NS            = 0.328500;  // ns     wl_pulse to wd_en
+localparam real    WD_EN_FALL_NS            = 0.274900;  // ns     wl_pulse low to wd_en low
+localparam real    AMP_EN_RISE_NS           = 0.327700;  // ns     amp_start to amp_en
+localparam real    AMP_EN_FALL_NS           = 0.198100;  // ns     amp_end to amp_en low
+localparam real    SA_EN_RISE_NS            = 0.391400;  // ns     sae_pulse to sa_en
+localparam real    SA_EN_FALL_NS            = 0.302400;  // ns     sae_pulse low to sa_en low
 
 // ============================================================================
 // Row decoder and far wordline
 // ============================================================================
 
-localparam real    WORDLINE_RISE_NS         = 0.227500;  // ns     wl_en to the far wordline
-localparam real    WORDLINE_FALL_NS         = 0.217000;  // ns     wl_en low to the far wordline low
+localparam real    WORDLINE_RISE_NS         = 0.226400;  // ns     wl_en to the far wordline
+localparam real    WORDLINE_FALL_NS         = 0.216500;  // ns     wl_en low to the far wordline low
 
 // ============================================================================
 // Cell, bitline and mux
 // ============================================================================
 
 localparam real    CELL_CURRENT_UA          = 134.953000;  // uA     read current at vpre
-localparam real    BITLINE_CAPACITANCE_FF   = 36.876148;  // fF     selected bitline with its data line
-localparam real    BITLINE_ONSET_NS         = 0.006360;  // ns     wordline at half supply to the split's start
-localparam real    MUX_LAG_NS               = 0.075440;  // ns     data line split behind the bitline's
-localparam real    CELL_WRITE_NS            = 0.064070;  // ns     wordline to cell flip
-localparam real    PRECHARGE_TAU_NS         = 0.536701;  // ns     decay of a written split under precharge
+localparam real    BITLINE_CAPACITANCE_FF   = 36.548906;  // fF     selected bitline with its data line
+localparam real    BITLINE_ONSET_NS         = 0.006105;  // ns     wordline at half supply to the split's start
+localparam real    MUX_LAG_NS               = 0.074080;  // ns     data line split behind the bitline's
+localparam real    CELL_WRITE_NS            = 0.064130;  // ns     wordline to cell flip
+localparam real    PRECHARGE_TAU_NS         = 0.510991;  // ns     decay of a written split under precharge
 
 // ============================================================================
 // Amplifier offset equation
 // ============================================================================
 
-localparam real    PAIR_GM_US               = 129.958200;  // uS     gm12, one side
-localparam real    MIRROR_GM_US             = 58.116000;  // uS     gm34, one side
+localparam real    PAIR_GM_US               = 129.231800;  // uS     gm12, one side
+localparam real    MIRROR_GM_US             = 57.402000;  // uS     gm34, one side
 localparam real    PAIR_MATCHING_MV_UM      = 3.356000;  // mV um  kit matching constant, nfet_01v8
 localparam real    MIRROR_MATCHING_MV_UM    = 10.890000;  // mV um  kit matching constant, pfet_01v8_lvt
 localparam real    PAIR_AREA_UM2            = 4.000000;  // um2    one side
 localparam real    MIRROR_AREA_UM2          = 3.000000;  // um2    one side
-localparam real    OFFSET_SIGMA_MV          = 4.630548;  // mV     sigma of Vos
+localparam real    OFFSET_SIGMA_MV          = 4.607576;  // mV     sigma of Vos
 localparam integer OFFSET_SEED              = 1;
 
 // ============================================================================
@@ -80,26 +81,26 @@ localparam real    RESOLVE_SPLIT_4_MV       = 160.000000;  // mV     split held 
 localparam real    RESOLVE_SPLIT_5_MV       = 320.000000;  // mV     split held on the data lines
 localparam real    RESOLVE_SPLIT_6_MV       = 640.000000;  // mV     split held on the data lines
 localparam real    RESOLVE_SPLIT_7_MV       = 960.000000;  // mV     split held on the data lines
-localparam real    RESOLVE_ONE_0_NS         = 2.894360;  // ns     read of a one
-localparam real    RESOLVE_ONE_1_NS         = 1.335320;  // ns     read of a one
-localparam real    RESOLVE_ONE_2_NS         = 0.658630;  // ns     read of a one
-localparam real    RESOLVE_ONE_3_NS         = 0.497480;  // ns     read of a one
-localparam real    RESOLVE_ONE_4_NS         = 0.429960;  // ns     read of a one
-localparam real    RESOLVE_ONE_5_NS         = 0.410770;  // ns     read of a one
-localparam real    RESOLVE_ONE_6_NS         = 0.408940;  // ns     read of a one
-localparam real    RESOLVE_ONE_7_NS         = 0.408940;  // ns     read of a one
-localparam real    RESOLVE_ZERO_0_NS        = 0.703080;  // ns     read of a zero
-localparam real    RESOLVE_ZERO_1_NS        = 0.587750;  // ns     read of a zero
-localparam real    RESOLVE_ZERO_2_NS        = 0.480340;  // ns     read of a zero
-localparam real    RESOLVE_ZERO_3_NS        = 0.400090;  // ns     read of a zero
-localparam real    RESOLVE_ZERO_4_NS        = 0.341800;  // ns     read of a zero
-localparam real    RESOLVE_ZERO_5_NS        = 0.318220;  // ns     read of a zero
-localparam real    RESOLVE_ZERO_6_NS        = 0.314870;  // ns     read of a zero
-localparam real    RESOLVE_ZERO_7_NS        = 0.314840;  // ns     read of a zero
+localparam real    RESOLVE_ONE_0_NS         = 0.423150;  // ns     read of a one
+localparam real    RESOLVE_ONE_1_NS         = 0.422390;  // ns     read of a one
+localparam real    RESOLVE_ONE_2_NS         = 0.421160;  // ns     read of a one
+localparam real    RESOLVE_ONE_3_NS         = 0.419590;  // ns     read of a one
+localparam real    RESOLVE_ONE_4_NS         = 0.418390;  // ns     read of a one
+localparam real    RESOLVE_ONE_5_NS         = 0.418550;  // ns     read of a one
+localparam real    RESOLVE_ONE_6_NS         = 0.420290;  // ns     read of a one
+localparam real    RESOLVE_ONE_7_NS         = 0.421100;  // ns     read of a one
+localparam real    RESOLVE_ZERO_0_NS        = 4.000000;  // ns     read of a zero
+localparam real    RESOLVE_ZERO_1_NS        = 4.000000;  // ns     read of a zero
+localparam real    RESOLVE_ZERO_2_NS        = 0.809700;  // ns     read of a zero
+localparam real    RESOLVE_ZERO_3_NS        = 0.681540;  // ns     read of a zero
+localparam real    RESOLVE_ZERO_4_NS        = 0.574190;  // ns     read of a zero
+localparam real    RESOLVE_ZERO_5_NS        = 0.506250;  // ns     read of a zero
+localparam real    RESOLVE_ZERO_6_NS        = 0.493240;  // ns     read of a zero
+localparam real    RESOLVE_ZERO_7_NS        = 0.492890;  // ns     read of a zero
 
 // ============================================================================
 // Output driver into a buf_2 and 10 fF, latch node to 90 %
 // ============================================================================
 
-localparam real    OUTPUT_RISE_NS           = 0.142430;  // ns     q rises
-localparam real    OUTPUT_FALL_NS           = 0.119000;  // ns     q falls
+localparam real    OUTPUT_RISE_NS           = 0.148430;  // ns     q rises
+localparam real    OUTPUT_FALL_NS           = 0.119560;  // ns     q falls
