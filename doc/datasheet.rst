@@ -147,33 +147,42 @@ and 6 ns after the rising edge.
 
 While clk is low the bitlines and data lines precharge to vpre and the
 input latches follow the inputs. At the rising edge the latches close,
-pre_n rises and the delay chain starts. amp_en starts the amplifiers'
-tails at once, so that they have restarted before the wordline opens.
-wl_pulse opens the selected wordline, and split_tap closes it again once
-the far slice's split has passed the amplifier's need at the slowest
-corner, so the bitlines float with their split and vpre restores only a
-part of the swing. sae_pulse raises sa_en, which releases the amplifier's
-first stage and opens the output latch. q follows the decision, and the
-latch closes when sa_en falls. amp_end then cuts the tails, and pre_n
-falls after clk falls to start the next precharge.
+pre_n rises and the timing chain starts. amp_start rises one gate after
+the edge and starts the amplifiers' tails, their mirror sources and their
+second stages, so that the first stage has restarted before the wordline
+opens. wl_pulse follows one stage later and opens the selected wordline
+through wl_en. wl_en also drives a dummy wordline in the chain, a scaled
+row driver and its load, whose far end discharges a small MIM through a
+copy of the cell's read stack. When that stage trips, split_tap closes
+the wordline, and the bitlines float with their split. Two gates later
+sae_pulse raises sa_en, which releases the amplifier's first stage and
+opens the output latch. The width of the sense pulse comes from a stage
+whose pull-down copies two of the amplifier's tail units on vbias, so the
+pulse follows the tail current over the corners. q follows the decision,
+the latch closes when sa_en falls, amp_end then cuts the amplifier, and
+pre_n falls after clk falls to start the next precharge.
 
-The timing diagram gives the edges of a read of ones at tt, from the
-model's parameters (section 9), in ns after the clock edge.
+The timing diagram gives the edges of a read of ones at tt, from the read
+bench with the drawn and extracted slice (``make check`` at commit
+041f3da), in ns after the clock edge.
 
 .. code-block:: text
 
-                 0    0.5   1.0   1.5   2.0   2.5   3.0         5.0   6.2
-    clk       ___/-----------------------------------------------\___________
-    pre_n     ____/------------------------------------------------------\___
-    amp_en    _____/-------------------------------\_______________________
-    wl_en     ______/---\_____________________________________________________
-    wordline  ________/---\___________________________________________________
-    sa_en     ___________________/------------------\_____________________
-    q         ____________________________/-------------------------------
+              0     0.5   1.0   1.5   2.0   2.5   3.0           5.0   6.0
+    clk       /-------------------------------------------------\_________
+    pre_n     ___/----------------------------------------------------\___
+    amp_en    _____/-----------------------------\________________________
+    wl_en     _______/----\_______________________________________________
+    wordline  __________/----\____________________________________________
+    sa_en     ________________/----------------\__________________________
+    q         _______________________/------------------------------------
 
-    clk to amp_en 0.38, to wl_en 0.40, to far wordline 0.63, wordline
-    closes 0.98, sa_en 1.33, q at 90 % 1.88, sa_en falls 2.61,
-    amp_en falls 2.77, pre_n falls 6.15
+    clk to amp_en 0.41, to wl_en 0.60, to far wordline 0.83,
+    wordline closes 1.21, sa_en 1.29, q at half supply
+    1.90 and at 90 % 1.97, sa_en falls 2.79, amp_en falls
+    2.95, pre_n falls 6.09. wl_en's fall, 0.99, is from the
+    model bench's control run. The time axis is compressed
+    after 3.3 ns.
 
 4.2 Write
 ---------
@@ -186,8 +195,9 @@ and its latch do not run, and q keeps the last word read.
 4.3 Idle and reset
 ------------------
 
-With cs low the chain still runs, but no wordline opens and no tail
-starts. With the clock stopped low the supply current is mostly the
+With cs low wl_en stays low, so the dummy wordline does not fire and the
+stages after it stay reset. amp_start, wl_pulse and pre_n follow clk, but
+no wordline opens and no tail starts. With the clock stopped low the supply current is mostly the
 bias's reference current. rst_n gates wl_en, wd_en, amp_en and sa_en directly, so a
 reset during an access closes the wordline at once. The address latches
 clear only once wl_en is low, so that no other row opens while they
@@ -237,8 +247,12 @@ edges, clk by a clkbuf_4, and each q loaded by a buf_2 input and 10 fF.
      - 85
      - typical
 
-Unless a figure names another run, the figures come from the
-clean-clone run of ``.ci/run`` at commit cf8daf8, whose transistor figures
+The figures of sections 5 to 9 are still those of the repaired read
+path, the design before the lean read path of section 4.1, and have not
+been taken again. The lean read path's figures are in the README's
+results, from ``make check`` at commit 041f3da, and in sections 4.1 and
+11. Unless a figure names another run, the figures of sections 5 to 9
+come from the clean-clone run of ``.ci/run`` at commit cf8daf8, whose transistor figures
 equal those of the earlier runs at 52fa94a, a606f27 and 87f9565, from
 which the plots of access and offset were made. The transistor figures
 come from the transistors, with the drawn and extracted slice
@@ -651,13 +665,24 @@ lists them.
 The items below are not met, and each stands in ``signoff/pending`` or is
 stated here.
 
-- Read energy is 6.90 pJ at tt against the 3.0 pJ limit. Three attempts
-  are recorded, and the figure stays pending with its best value.
-- The stretch read access of 3 ns is missed at ss (3.14 ns). Stretch rows
-  gate nothing.
-- The stretch offset sigma of 4 mV is missed at every corner.
-- The window estimate of the amplifier's noise, 5.4 to 7.6 mV at six
-  sigma, exceeds the budget's 2 mV line. The split at sense covers it.
+- Read energy is 5.51 pJ at tt against the 3.0 pJ limit, with the drawn
+  and extracted slice (``make check`` at commit 041f3da). Three attempts
+  on the lean read path are recorded, and the figure stays pending with
+  its best value.
+- The stretch read access of 3 ns is missed at ss (3.29 ns). Stretch rows
+  gate nothing. The stretch offset sigma of 4 mV is met (3.49 mV at sf).
+- The amplifier carries a dynamic offset toward ones of between 20 and
+  40 mV at tt (the model bench's resolve table), because its output latch
+  trips above the second stage's balance level. The DC offset rows do
+  not see it, and the budget's 4 mV systematic line does not cover it.
+  The reads deliver 539 mV or more on the data lines at sa_en.
+- At ss the sense pulse of the tail-copy stage runs almost to the end of
+  the clock's high phase. In the read bench sa_en falls 4.95 ns after the
+  edge, and amp_en ends with clk, 0.23 ns later. A clock high time below
+  5 ns would cut the pulse at ss.
+- The window estimate of the amplifier's noise for the repaired read
+  path, 5.4 to 7.6 mV at six sigma, exceeds the budget's 2 mV line. The
+  noise bench has not been run on the lean read path.
 - The flow checks the latched command's paths to the enables with no
   output delay. Their order is checked at transistor level by the read
   bench's order rows.

@@ -337,7 +337,12 @@ amplifier deck with its bias, outside the committed benches.
    stage, 0.72 ns against 0.26 ns for a one. Resizing the inverter moved
    the slow case from one corner to another (3 of 4 decisions at ss or sf
    in each trial), so the inverter was kept and the sense pulse covers the
-   slower read.
+   slower read. This is not fixed. The model bench's resolve table at tt
+   shows what it leaves: a one resolves in 0.42 ns at any split, while a
+   zero needs 0.81 ns at 40 mV and does not resolve at 20 mV, a dynamic
+   offset toward ones of between 20 and 40 mV that the DC offset rows do
+   not see and the budget's 4 mV systematic line does not cover. The
+   macro's reads deliver 539 mV or more on the data lines at sa_en.
 
 4.23 Regenerative second stage too slow
    Cross-coupling the second stage's NMOS loads made latch_in swing from
@@ -373,6 +378,46 @@ amplifier deck with its bias, outside the committed benches.
    took the saturation margin to -21 mV at ss and -147 mV at sf (headroom
    bench). The mirror is back at 1.50 by 1.00 um units and the switch at
    3.00 um, which give 90 mV at sf.
+
+4.28 Read energy of the lean read path
+   The lean read path was tried three times against the 3.0 pJ of the
+   specification, each time with the read bench at tt on the drawn and
+   extracted slice (``signoff sim signoff/fessa.toml read --corner tt``),
+   taking the larger of the read of zeros and the read of ones. All three
+   carry the tracked chain of section 2, amp_en from amp_start, the
+   merged reset gate of the control logic and the smaller second stage,
+   inverters and equalizers of the amplifier.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Read energy (pJ)
+      * - 1
+        - Four tail units with the vbias hold switches of entry 4.25 and a
+          3.6 um sense-width MIM
+        - 5.98
+      * - 2
+        - Hold switches removed, sense-width MIM 3.0 um
+        - 5.55
+      * - 3
+        - Enable tracks of the drawn slice narrowed, sa_en and sa_en_n
+          0.5 fF lighter a slice
+        - 5.51
+
+   Attempt 1 broke the order rows at tt (entry 4.25) and was not kept.
+   Attempt 3 is the design as built, from ``make check`` at commit
+   041f3da. The energy document gives the breakdown by group of nets.
+   Three groups keep the read above the limit. The bitlines swing to about
+   0.23 V at tt, because the wordline's close path takes about 0.55 ns
+   (entry 2.10). The amplifier runs from amp_start to amp_end over about
+   3.2 ns at tt, because the tail-copy pulse that covers the drawn slice's
+   zeros at ff is 1.84 times the decision at tt (entry 2.11) and the drawn
+   mirror needs the full 20 uA tail (entry 4.26). The enables and their
+   inverses carry about 7 to 8 fF of drawn wire a slice on sa_en and
+   sa_en_n, whose loads lie at both ends of the amplifier. The row stays
+   open with the figure of attempt 3.
 
 5. Benches
 ==========

@@ -21,12 +21,16 @@ its own block runs.
 
 A read follows the equations below, with times from the rising clk edge.
 
-1. The chain raises wl_pulse, split_tap, sae_pulse and amp_end at their
-   measured delays and resets them after clk falls. The delays are
+1. The chain raises amp_start, wl_pulse, split_tap, sae_pulse and amp_end
+   at their measured delays and resets them after clk falls. split_tap and
+   the sense pulse come from tracked stages in the circuit, the dummy
+   wordline and the tail copy, and the model takes their delays as the
+   control run measures them with the real loads. The delays are
    inertial, so a clock high time shorter than a tap never raises it.
-2. fessa_ctrl gates the taps, and wl_en, amp_en, sa_en and wd_en follow
-   with the delay of their gate and driver into the real load. The far
-   wordline follows wl_en after the decoder and driver delay.
+2. fessa_ctrl gates the taps, and wl_en, amp_en (from amp_start), sa_en
+   and wd_en follow with the delay of their gate and driver into the real
+   load. The far wordline follows wl_en after the decoder and driver
+   delay.
 3. Every column of the open row leaves vpre once the onset has passed,
 
    .. code-block:: text
@@ -132,52 +136,66 @@ parameter file into ``model/``. The committed file holds that run.
    * - Parameter
      - Value
      - Meaning
-   * - SAE_PULSE_RISE_NS
-     - 0.922 ns
-     - clk to sae_pulse
+   * - AMP_START_RISE_NS, AMP_EN_RISE_NS
+     - 0.080, 0.328 ns
+     - clk to amp_start, amp_start to amp_en
+   * - SAE_PULSE_RISE_NS, SAE_PULSE_FALL_NS
+     - 0.901, 2.424 ns
+     - clk to sae_pulse and to its fall
    * - SA_EN_RISE_NS
-     - 0.406 ns
+     - 0.391 ns
      - sae_pulse to sa_en, into eight slices
    * - WL_PULSE_RISE_NS, WL_EN_RISE_NS
-     - 0.083, 0.316 ns
+     - 0.288, 0.315 ns
      - clk to wl_pulse, wl_pulse to wl_en
+   * - SPLIT_TAP_RISE_NS, WL_EN_FALL_NS
+     - 0.800, 0.192 ns
+     - clk to split_tap, split_tap to wl_en low
    * - WORDLINE_RISE_NS
-     - 0.228 ns
+     - 0.226 ns
      - wl_en to the far wordline
    * - CELL_CURRENT_UA
      - 135 uA
      - cell read current at vpre
    * - BITLINE_CAPACITANCE_FF
-     - 36.9 fF
+     - 36.5 fF
      - selected bitline with its data line
    * - MUX_LAG_NS
-     - 0.075 ns
+     - 0.074 ns
      - data line behind the bitline
    * - PRECHARGE_TAU_NS
-     - 0.537 ns
+     - 0.511 ns
      - decay of a written split
    * - RESOLVE at 960 mV, one and zero
-     - 0.409, 0.315 ns
+     - 0.421, 0.493 ns
+     - sa_en to the latch node
+   * - RESOLVE at 40 mV, one and zero
+     - 0.421, 0.810 ns
      - sa_en to the latch node
    * - RESOLVE at 10 mV, one and zero
-     - 2.894, 0.703 ns
+     - 0.423 ns, unresolved
      - sa_en to the latch node
    * - OUTPUT_RISE_NS, OUTPUT_FALL_NS
-     - 0.142, 0.119 ns
+     - 0.148, 0.120 ns
      - latch node to q at 90 %
    * - gm12, gm34 (one side)
-     - 130, 58 uS
+     - 129, 57 uS
      - pair and mirror
    * - OFFSET_SIGMA_MV
-     - 4.63 mV
+     - 4.61 mV
      - sigma of the offset equation
 
-The resolve table is strongly asymmetric at small splits. A one needs
-2.9 ns at 10 mV against 0.7 ns for a zero, so the amplifier carries a
-dynamic offset toward zeros of the order of 10 mV at tt, which the DC
-offset bench (0.77 mV systematic at worst) does not see. At ff it leans the
-other way, and a zero at 10 mV does not reach half supply within the
-4 ns window, which the bench records as unresolved.
+The resolve table is strongly asymmetric at small splits. A one takes
+0.42 ns at every split, while a zero at 10 and 20 mV does not reach half
+supply within the 4 ns window, which the bench records as unresolved,
+and takes 0.81 ns at 40 mV. The output latch trips well above the second
+stage's balance level (fessa design failures, entry 4.22), so it reads a
+one as soon as sa_en opens it, and the amplifier carries a dynamic offset
+toward ones of between 20 and 40 mV at tt, which the DC offset bench
+(0.29 mV systematic at worst) does not see. The macro's reads deliver at
+least 539 mV on dl and dlb at sa_en, and the sense bench decides 54 mV
+both ways at every corner, but the budget's 4 mV systematic line does not
+hold for this dynamic part.
 
 3. Agreement with the transistors
 =================================
@@ -193,27 +211,20 @@ The table compares the model with the bench's own transistor read.
      - access_error_pct
      - Run
    * - tt
-     - 1.898 (ones), 1.800 (zeros)
-     - 1.879 (ones), 1.762 (zeros)
-     - 1.0
-     - ``make model-parameters``
-   * - ff
-     - 1.445
-     - 1.400
-     - 3.1
-     - ``signoff sim signoff/fessa.toml model --corner ff``, one resolve
-       point unresolved
+     - 1.865 (ones), 2.003 (zeros)
+     - 1.861 (ones), 1.905 (zeros)
+     - 4.9
+     - ``make check`` at commit 041f3da, the model bench at tt
 
-The limit is 10 % at tt. The model's split at sa_en is 785 mV at tt for
-the far bit, against 661 to 696 mV on dl and dlb in the read waveform
-record (``signoff sim benches/records.toml waves --corner tt``), so the
-single time constant overstates the split by about 15 %. The access
-barely moves with it, because the resolve time is flat above 300 mV.
+The limit is 10 % at tt. The model reads the zeros 0.10 ns early, and
+the cause was not traced. The ff comparison and the split comparison of
+the repaired read path were not run again for the lean read path.
 
-The offset equation gives 4.63 mV at tt and 4.50 mV at ff. The offset
-bench measures 4.48 mV at tt over 30 samples (``signoff sim
-signoff/fessa.toml offset --corner tt``), and the drawn slice's own
-configuration 4.49 mV.
+The offset equation gives 4.61 mV at tt. The offset bench measures
+3.04 mV at tt over 30 samples (``make check`` at commit 041f3da), and the
+drawn slice's own configuration 3.03 mV at tt and 3.51 mV at sf, the
+largest of its five corners. The equation gives about 1.5 times the
+measured sigma at tt, and the difference was not traced.
 
 4. Records
 ==========

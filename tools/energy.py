@@ -226,6 +226,11 @@ def build(project, extracted):
     measures = ["* meters, added by tools/energy.py"] + [f".meas tran volts_{supply} param='{supply}'" for supply in SUPPLIES]
     measures += [f".meas tran q_{name}_{read} integ {probe} from={start} to={end}"
                  for read, start, end in windows for name, probe in probes]
+    # Only the energy measures stay, and the run ends with the last window, which halves its length.
+    deck = "\n".join(line for line in deck.split("\n")
+                     if not line.lower().startswith(".meas") or re.match(r"(?i)\.meas tran (charge|energy)_", line))
+    stop = max(float(end.rstrip("n")) for _, _, end in windows)
+    deck = re.sub(r"(?m)^\.tran\s+(\S+)\s+\S+", lambda match: f".tran {match[1]} {stop:g}n", deck)
     deck = re.sub(r"(?m)^\.include\s+(\S+)", lambda match: f".include {(deck_path.parent / match[1]).resolve()}", deck)
     deck = deck.replace(f".include {harness_path.resolve()}", f".include {folder / harness_path.name}")
     deck = re.sub(r"(?m)^\.end\s*$", "\n".join(measures) + "\n\n.end", deck)
@@ -235,7 +240,7 @@ def build(project, extracted):
     # signoff supplies fessa_ctrl, the slice and the chain from the configuration and drops a deck's own
     # copies, so the metered netlists enter through a copy of the configuration that names them.
     config = {key: value for key, value in config.items() if key not in ("spec", "fault", "goal")}
-    config["bench"] = [dict(bench, deck=str((folder / deck_path.name).relative_to(project)))]
+    config["bench"] = [dict(bench, deck=str((folder / deck_path.name).relative_to(project)), minutes=120)]
     (folder / "fessa.toml").write_text(toml(config))
     return {"blocks": blocks, "cells": cells, "logic": logic_block, "reads": [read for read, _, _ in windows],
             "devices": devices, "slices": slices, "chain": chain, "timing": timing}
