@@ -23,7 +23,10 @@ cycle of the read of ones at 90 ns.
 source, each slice takes vpre through its own, and each kit cell of
 fessa_ctrl takes vdd through its own. It runs the read bench on that copy at
 tt through ``signoff sim`` and integrates every source over the bench's two
-windows. The product netlists are not changed.
+windows. The product netlists are not changed. Sections 1 and 2 were made
+by the per-block form of the tool at the commits they name, and section 3
+by its present form, which also meters the devices inside the slices and
+the chain.
 
 The first cut is the last commit, run from a snapshot with the commands
 below. The figures of this section come from that run, whose log is in
