@@ -208,3 +208,135 @@ wiring on nets that switch every read. Of the slice line, the q loads take
 control logic, sa_en's buf_4 takes 0.38 to 0.42 pJ, because sa_en now
 also drives the equalizers of the eight amplifiers, amp_en's buf_4 takes
 0.25 pJ and col_n's buf_2 0.24 pJ.
+
+3. Lean read path
+=================
+
+3.1 Measurement by group of nets
+--------------------------------
+
+``make energy`` now splits each read by the groups of nets of the energy
+budget (fessa architecture, section 6). Besides the block and kit-cell
+meters of section 1, ``tools/energy.py`` meters every drain and source
+that touches vdd in the timing chain, and every drain and source that
+touches vdd in the far slice, xslice7, together with the ground side of
+its tail and second-stage pull-downs. The far slice runs under its own
+subcircuit name, and the other seven keep the netlist that signoff
+supplies, because meters in all eight slices kept the metered read bench
+running for over two hours (fessa design failures, entry 11.3). Every
+slice reads the same word in the read bench, so the far slice's parts,
+times eight, split the slices' measured vdd charge. The run ends with the
+last energy window, at 110 ns, and keeps only the energy measures.
+
+A device's supply charge is taken as charging the net on the other side
+of its channel. The groups are formed as follows. The slices' vpre charge
+is the bitline group. The row decoder is the wordline group, with the
+chain's devices that charge the dummy wordline. In the chain, the devices
+that charge clk_n, pre_n and the pre_n driver's inner node are the clock
+group, and the rest are the chain group. In the control logic the latches
+are their own group, the drivers of col and col_n and every cell that
+feeds only them are the column group, the drivers of amp_en and sa_en are
+in the enables group, and the rest are the gates group. In the slice the
+devices that charge an enable's local inverse are in the enables group,
+the output driver's charge into q is the q group, the tail's and the
+second stage's current to ground is the amplifier group, and the rest of
+the slice's vdd charge is the restart, latch and driver group. The bias
+is its own group.
+
+3.2 Breakdown at tt
+-------------------
+
+The table gives the lean read path's figures for each group of nets, with
+the drawn and extracted slice, beside the budget of each group. They come
+from the metered read bench of the design at commit 041f3da, whose log is
+in ``build/work/energy/extracted_sparse``. The groups add up to the
+metered bench's own energy_zeros_pj and energy_ones_pj within 0.001 pJ,
+and those equal the read bench's figures in ``make check`` (4.745 and
+5.505 pJ).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group of nets
+     - Read of zeros (pJ)
+     - Read of ones (pJ)
+     - Budget (pJ)
+   * - bitlines and data lines from vpre
+     - 0.570
+     - 0.541
+     - 0.25
+   * - wordline, decode, predecode, dummy wordline
+     - 0.422
+     - 0.339
+     - 0.32
+   * - pre_n and clk_n
+     - 0.275
+     - 0.274
+     - 0.26
+   * - chain stages and their MIMs
+     - 0.338
+     - 0.337
+     - 0.15
+   * - col and col_n
+     - 0.283
+     - 0.281
+     - 0.30
+   * - control latches
+     - 0.251
+     - 0.342
+     - 0.18
+   * - wl_en and the control gates
+     - 0.264
+     - 0.265
+     - 0.20
+   * - sa_en, amp_en and their inverses in the slices
+     - 0.989
+     - 0.972
+     - 0.27
+   * - amplifier current over its window
+     - 1.027
+     - 1.144
+     - 0.38
+   * - first-stage restart, vamp, output latch and driver
+     - 0.260
+     - 0.452
+     - 0.12
+   * - q loads and output drivers
+     - -0.032
+     - 0.460
+     - 0.32
+   * - bias and any replica level
+     - 0.099
+     - 0.099
+     - 0.10
+   * - total, energy_zeros_pj and energy_ones_pj
+     - 4.745
+     - 5.505
+     - 2.85
+
+Four groups hold most of the excess over the budget. The enables take
+0.97 pJ, of which sa_en's buf_4 takes 0.35 pJ, amp_en's buf_4 0.18 pJ,
+and the eight slices' local sa_en_n and amp_en_n inverters 0.29 and
+0.15 pJ. sa_en and sa_en_n carry 7.6 and 7.2 fF of drawn wire a slice,
+because their loads lie at both ends of the amplifier. The amplifier's
+current over its window takes 1.14 pJ, about 20 uA a slice from amp_start
+at 0.17 ns to amp_end at 3.36 ns (timing bench), because the sense pulse
+that covers the drawn slice's zeros at ff is 1.84 times the decision at tt
+(fessa design failures, entry 2.11). The bitlines take 0.54 pJ, because
+the wordline's close path through the control gate and decoder leaves the
+selected bitline at 0.23 V (entry 2.10). The restart, latch and driver
+group takes 0.45 pJ in the read of ones, most of it vamp's recharge
+through the source switch, which carries 1.45 pJ in all with the
+amplifier's own current. The chain takes 0.34 pJ against 0.15 pJ, of
+which the sense-width MIM's ramp takes 0.07 pJ.
+
+3.3 Breakdowns not made
+-----------------------
+
+The breakdown by group of nets of the repaired read path, before any
+resizing, was started with every device of all eight slices metered, on
+a snapshot of commit 48323e0, and did not finish (fessa design failures,
+entries 11.1 to 11.3). Its breakdown by block is in section 2. The
+breakdowns on the schematic slice were started in this form too and did
+not finish in the time of the work. The extracted slice's breakdown is
+the one that the read energy row judges.

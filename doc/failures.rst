@@ -606,3 +606,19 @@ amplifier deck with its bias, outside the committed benches.
    ngspice builds as behavioural sources. Every probe is now a plain
    current, and the q loads are read from the output drivers' own meters.
 
+11.3 Meters in all eight slices
+   With a meter on every supply-side drain and source of all eight
+   slices, the metered read bench on the extracted slice fell into true
+   gmin stepping at its operating point and had not finished 110 ns of
+   transient after 100 minutes of CPU, where the plain read bench runs
+   190 ns in under ten. Only the far slice is now metered device by
+   device, under its own subcircuit name, and its parts are scaled by the
+   number of slices, which all read the same word.
+
+11.4 Time step too small with KLU
+   With the far slice alone metered, the metered read bench stopped at
+   23.9 ns with a time step of 2.5e-23 s at a node of the control logic,
+   where the plain read bench runs through with KLU. The metered deck now
+   runs on ngspice's default solver, and at tt it gives the read bench's
+   energy_ones_pj to 0.00001 pJ.
+

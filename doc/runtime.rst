@@ -124,3 +124,35 @@ on the same eight cores with an empty HOME. The table gives its jobs.
    * - ``signoff run signoff/slice.toml``, DRC, LVS, extraction, offset
        and its planted fault
      - 23
+
+4. Lean read path
+=================
+
+The clean-clone run of ``.ci/run`` at commit 454f494, on the lean read
+path, took 2545 s of wall time and 14688 s of CPU (14563 s user and
+125 s system) on this machine's eight cores with an empty HOME. One
+metered read bench of ``tools/energy.py`` ran beside it throughout, so
+these times are longer than those of the machine alone. The table gives
+its jobs, from ``report.json``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Job
+     - Wall (s)
+   * - tests of the offset tool and the model bench
+     - 126
+   * - ``signoff run signoff/fessa.toml``, every bench at its corners
+     - 2224
+   * - its three planted faults, the headroom and timing benches at five
+       corners and the logic bench
+     - 23
+   * - ``signoff run signoff/slice.toml``, DRC, LVS, extraction, offset at
+       five corners and its planted fault
+     - 171
+
+The pattern runs at ss, sf and fs finished last. Each macro deck holds
+about 2.1 GB, and eight of them run at
+once, so a run that adds macro decks of its own beside CI can reach the
+machine's 24 GB. A ``make check`` beside four metered read benches lost
+one of those benches to the kernel's memory limit.

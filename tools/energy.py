@@ -19,6 +19,7 @@ SUPPLIES = ("vdd", "vpre")
 GROUND   = "vss"
 KIT      = "sky130_fd_sc_hd__"
 SLICE    = "fessa_slice"
+METERED  = "_metered"
 TIMING   = "fessa_timing"
 
 # ============================================================================
@@ -129,39 +130,48 @@ def slice_meter(supply, nodes):
 # Metered copy, deck and configuration
 # ============================================================================
 
-def slice_netlist(project, folder, config, extracted):
-    # The schematic slice is metered inside its amplifier, the extracted one
-    # device by device, since its netlist is flat with the schematic's names.
-    cell = next(cell for cell in config["cell"] if cell["name"] == SLICE)
+def renamed(lines, names):
+    # The listed subcircuits take the metered name, in their headers and instances.
+    pattern = "|".join(re.escape(name) for name in names)
+    return [re.sub(rf"(?i)(^\.subckt\s+|^x.*\s)({pattern})(?=\s*$|\s)", rf"\g<1>\g<2>{METERED}", line)
+            for line in lines]
+
+
+def slice_netlist(project, folder, extracted):
+    # One slice is metered device by device under its own name, and the other
+    # seven keep the netlist that signoff supplies, because meters in all eight
+    # left the metered read bench over two hours in its operating point and
+    # transient. The schematic slice is metered inside its amplifier and write
+    # driver, the extracted one device by device, since its netlist is flat
+    # with the schematic's names.
     if extracted:
         run = subprocess.run(["signoff", "extract", CONFIG, SLICE], cwd=project, capture_output=True, text=True)
         source = project / "build/extracted" / f"{SLICE}.spice"
         if run.returncode or not source.exists():
             sys.exit(f"energy: signoff extract failed\n{run.stdout}{run.stderr}")
         lines, meters = metered(lines_of(source), [], devices=["vdd", GROUND], wanted=slice_meter)
-        target = folder / f"{SLICE}_extracted.spice"
-        write(target, lines, source)
-        devices = [("", *meter) for meter in meters]
-    else:
-        source = project / "cells" / f"{SLICE}.spice"
-        text, devices = [], []
-        for line in lines_of(source):
-            words = line.split()
-            if words[:1] == [".include"]:
-                child = source.parent / words[1]
-                lines, meters = metered(lines_of(child), [], devices=["vdd", GROUND], wanted=slice_meter)
-                write(folder / child.name, lines, child)
-                line = f".include {folder / child.name}"
-                prefix = next((instance(other)[0] for other in lines_of(source) if other[:1].lower() == "x"
-                               and instance(other)[2] == ports(lines_of(child))[0]), "")
-                devices += [(prefix, *meter) for meter in meters]
-            text.append(line)
-        target = folder / f"{SLICE}.spice"
-        write(target, text, source)
-    for key in ("layout", "parasitics"):
-        cell.pop(key, None)
-    cell["schematic"] = str(target.relative_to(project))
-    return devices
+        target = folder / f"{SLICE}{METERED}.spice"
+        write(target, renamed(lines, [SLICE]), source)
+        return [("", *meter) for meter in meters], target
+    source = project / "cells" / f"{SLICE}.spice"
+    children = [source.parent / line.split()[1] for line in lines_of(source) if line.split()[:1] == [".include"]]
+    names = [SLICE] + [ports(lines_of(child))[0] for child in children]
+    text, devices = [], []
+    for line in lines_of(source):
+        words = line.split()
+        if words[:1] == [".include"]:
+            child = source.parent / words[1]
+            lines, meters = metered(lines_of(child), [], devices=["vdd", GROUND], wanted=slice_meter)
+            copy = folder / f"{child.stem}{METERED}.spice"
+            write(copy, renamed(lines, names), child)
+            line = f".include {copy}"
+            prefix = next((instance(other)[0] for other in lines_of(source) if other[:1].lower() == "x"
+                           and instance(other)[2] == ports(lines_of(child))[0]), "")
+            devices += [(prefix, *meter) for meter in meters]
+        text.append(line)
+    target = folder / f"{SLICE}{METERED}.spice"
+    write(target, renamed(text, names), source)
+    return devices, target
 
 
 def timing_netlist(project, folder, config):
@@ -184,14 +194,13 @@ def build(project, extracted):
     harness_path = next(path for path in included if ".include" in path.read_text())
     harness = lines_of(harness_path)
 
-    # macro, a meter for each block and supply
+    # macro, a meter for each block and supply, written once the far slice is renamed
     macro_include = next(line for line in harness if line.startswith(".include"))
     macro_path = harness_path.parent / macro_include.split()[1]
     macro_cell, macro_ports = ports(lines_of(macro_path))
     macro_line = next(line for line in harness if line[:1].lower() == "x" and instance(line)[2] == macro_cell)
     macro, pins, _ = instance(macro_line)
     macro_lines, blocks = metered(lines_of(macro_path), SUPPLIES, macro_path.parent)
-    write(folder / macro_path.name, macro_lines, macro_path)
 
     # synthesised logic, a meter for each kit cell
     logic = next(cell for cell in config["cell"] if cell["name"] in [block[1] for block in blocks])
@@ -202,11 +211,17 @@ def build(project, extracted):
     logic["schematic"] = str((folder / logic_path.name).relative_to(project))
     write(folder / logic_path.name, logic_lines, logic_path)
 
-    # slice and chain, a meter for each device
-    devices = slice_netlist(project, folder, config, extracted)
+    # chain, a meter for each device, and the far slice, a meter for each device under its own name
     chain = timing_netlist(project, folder, config)
-    slices = [block[0] for block in blocks if block[1] == SLICE and block[2] == "vdd"]
     timing = next(block[0] for block in blocks if block[1] == TIMING)
+    slices = [block[0] for block in blocks if block[1] == SLICE and block[2] == "vdd"]
+    devices, slice_copy = slice_netlist(project, folder, extracted)
+    far = slices[-1]
+    macro_lines = [f"{line.rsplit(None, 1)[0]} {SLICE}{METERED}" if line[:1].lower() == "x" and instance(line)[0] == far
+                   else line for line in macro_lines]
+    first = next(index for index, line in enumerate(macro_lines) if line.startswith(".include"))
+    macro_lines.insert(first, f".include {slice_copy}")
+    write(folder / macro_path.name, macro_lines, macro_path)
 
     # harness, pointed at the metered macro
     text = [f".include {folder / macro_path.name}" if line is macro_include else line for line in harness]
@@ -218,10 +233,9 @@ def build(project, extracted):
     windows = re.findall(r"(?im)^\.meas tran charge_vdd_(\w+) integ i\(vdd\) from=(\S+) to=(\S+)", deck)
     probes = [(f"block_{supply}_{name}", f"i(v.{macro}.v{supply}_{name})") for name, _, supply, _ in blocks]
     probes += [(f"cell_{name}", f"i(v.{macro}.{logic_block}.v{logic_vdd}_{name})") for name, _, _, _ in cells]
-    for block in slices:
-        for prefix, name, _, supply, _ in devices:
-            path = ".".join(part for part in (macro, block, prefix) if part)
-            probes.append((f"device_{supply}_{block}_{prefix}_{name}", f"i(v.{path}.v{supply}_{name})"))
+    for prefix, name, _, supply, _ in devices:
+        path = ".".join(part for part in (macro, far, prefix) if part)
+        probes.append((f"device_{supply}_{far}_{prefix}_{name}", f"i(v.{path}.v{supply}_{name})"))
     probes += [(f"chain_{name}", f"i(v.{macro}.{timing}.vvdd_{name})") for name, _, _, _ in chain]
     measures = ["* meters, added by tools/energy.py"] + [f".meas tran volts_{supply} param='{supply}'" for supply in SUPPLIES]
     measures += [f".meas tran q_{name}_{read} integ {probe} from={start} to={end}"
@@ -229,6 +243,8 @@ def build(project, extracted):
     # Only the energy measures stay, and the run ends with the last window, which halves its length.
     deck = "\n".join(line for line in deck.split("\n")
                      if not line.lower().startswith(".meas") or re.match(r"(?i)\.meas tran (charge|energy)_", line))
+    # KLU stopped the metered deck on a too small time step, so it runs on the default solver.
+    deck = re.sub(r"(?m)^\.options klu\s*$", "* KLU left out: with it the metered deck stopped on a too small time step", deck)
     stop = max(float(end.rstrip("n")) for _, _, end in windows)
     deck = re.sub(r"(?m)^\.tran\s+(\S+)\s+\S+", lambda match: f".tran {match[1]} {stop:g}n", deck)
     deck = re.sub(r"(?m)^\.include\s+(\S+)", lambda match: f".include {(deck_path.parent / match[1]).resolve()}", deck)
@@ -243,7 +259,7 @@ def build(project, extracted):
     config["bench"] = [dict(bench, deck=str((folder / deck_path.name).relative_to(project)), minutes=120)]
     (folder / "fessa.toml").write_text(toml(config))
     return {"blocks": blocks, "cells": cells, "logic": logic_block, "reads": [read for read, _, _ in windows],
-            "devices": devices, "slices": slices, "chain": chain, "timing": timing}
+            "devices": devices, "slices": slices, "far": far, "chain": chain, "timing": timing}
 
 
 def toml(config):
@@ -311,7 +327,7 @@ def chain_group(nodes):
 
 def simulate(project, out, extracted):
     config = f"{BUILD}/{'extracted' if extracted else 'schematic'}/fessa.toml"
-    command = ["signoff", "sim", config, BENCH, "--corner", CORNER, "--schematic", "--out", out]
+    command = ["signoff", "sim", config, BENCH, "--corner", CORNER, "--out", out] + ([] if extracted else ["--schematic"])
     run = subprocess.run(command, cwd=project, capture_output=True, text=True)
     log = project / out / "spec" / BENCH / CORNER / "run.log"
     if not log.exists() or not re.search(r"(?m)^energy_pj\s*=", log := log.read_text()):
@@ -367,16 +383,19 @@ def report(values, meters, table):
     add("chain", minus(block_total(TIMING, "vdd"), total([rows for group in chain.values() for rows in group])))
 
     # slices by charged net
+    # Every slice reads the same word, so the far slice's devices, times the
+    # number of slices, split the slices' measured vdd charge.
+    count = len(meters["slices"])
     parts, nets = {"enables": [], "amplifier": [], "outputs": []}, {}
-    for block in meters["slices"]:
-        for prefix, name, _, supply, nodes in meters["devices"]:
-            figures = energy(f"device_{supply}_{block}_{prefix}_{name}", "vdd", -1 if supply == GROUND else 1)
-            kind = device_group(supply, nodes)
-            if kind in parts:
-                parts[kind].append(figures)
-            if supply == "vdd":
-                net = charged(nodes, supply) or "(supply to supply)"
-                nets[net] = [a + b for a, b in zip(nets.get(net, [0.0] * len(reads)), figures)]
+    for prefix, name, _, supply, nodes in meters["devices"]:
+        figures = [count * figure for figure in
+                   energy(f"device_{supply}_{meters['far']}_{prefix}_{name}", "vdd", -1 if supply == GROUND else 1)]
+        kind = device_group(supply, nodes)
+        if kind in parts:
+            parts[kind].append(figures)
+        if supply == "vdd":
+            net = charged(nodes, supply) or "(supply to supply)"
+            nets[net] = [a + b for a, b in zip(nets.get(net, [0.0] * len(reads)), figures)]
     # The amplifier's current to ground came from vdd through the slice, so
     # the rest of the slice's vdd charge is the restart, latch and driver.
     rest = block_total(SLICE, "vdd")
@@ -396,7 +415,7 @@ def report(values, meters, table):
     row("energy of each read in the read bench", bench)
     row("held by no meter", minus(bench, whole))
 
-    print("\nSlice supply charge by charged net, eight slices")
+    print(f"\nSlice supply charge by charged net, {meters['far']} times {count}")
     for net in sorted(nets, key=lambda net: -max(nets[net])):
         if max(abs(figure) for figure in nets[net]) >= 0.001:
             row(net, nets[net])
