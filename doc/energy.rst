@@ -330,7 +330,51 @@ through the source switch, which carries 1.45 pJ in all with the
 amplifier's own current. The chain takes 0.34 pJ against 0.15 pJ, of
 which the sense-width MIM's ramp takes 0.07 pJ.
 
-3.3 Breakdowns not made
+3.3 Extracted wire of the switching nets
+----------------------------------------
+
+The table gives the extracted wire capacitance of each slice net that
+switches on every read, summed over every coupling capacitor that
+``signoff extract signoff/fessa.toml fessa_slice`` writes for the drawn
+slice at commit 041f3da. A net's figure counts each coupling capacitor
+once, whatever the other net. The enables' target of the energy plan is
+under 2 fF a slice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wire (fF)
+   * - amp_en
+     - 2.38
+   * - amp_en_n
+     - 1.65
+   * - sa_en
+     - 7.59
+   * - sa_en_n
+     - 7.18
+   * - vamp
+     - 8.93
+   * - mirror
+     - 11.84
+   * - stage1
+     - 9.91
+   * - tail
+     - 9.57
+   * - tail_drain
+     - 5.82
+   * - latch_in
+     - 2.15
+   * - balance
+     - 2.21
+   * - hold
+     - 3.05
+   * - hold_n
+     - 3.41
+   * - total
+     - 75.70
+
+3.4 Breakdowns not made
 -----------------------
 
 The breakdown by group of nets of the repaired read path, before any
