@@ -66,7 +66,7 @@ plots:
 	$(PYTHON) tools/plots.py access $(PLOT_RUN)
 	$(PYTHON) tools/plots.py offset $(PLOT_RUN)
 	$(PYTHON) tools/plots.py waves build/work/noise/waves_tt
-	$(PYTHON) tools/plots.py energy build/work/energy/sim
+	$(PYTHON) tools/plots.py energy build/work/energy/extracted
 
 reset-write: all
 	status=0; for corner in tt ss; do $(SIGNOFF) sim benches/records.toml reset_write --corner $$corner --out build/records/reset_write_$$corner || status=1; done; exit $$status

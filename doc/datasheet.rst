@@ -247,12 +247,12 @@ edges, clk by a clkbuf_4, and each q loaded by a buf_2 input and 10 fF.
      - 85
      - typical
 
-The figures of sections 5 to 9 are still those of the repaired read
-path, the design before the lean read path of section 4.1, and have not
-been taken again. The lean read path's figures are in the README's
-results, from ``make check`` at commit 041f3da, and in sections 4.1 and
-11. Unless a figure names another run, the figures of sections 5 to 9
-come from the clean-clone run of ``.ci/run`` at commit cf8daf8, whose transistor figures
+The figures of sections 5, 6, 8 and 9 are still those of the repaired
+read path, the design before the lean read path of section 4.1, and have
+not been taken again. The lean read path's figures are in the README's
+results, from ``make check`` at commit 041f3da, and in sections 4.1, 7
+and 11. Unless a figure names another run, the figures of sections 5, 6,
+8 and 9 come from the clean-clone run of ``.ci/run`` at commit cf8daf8, whose transistor figures
 equal those of the earlier runs at 52fa94a, a606f27 and 87f9565, from
 which the plots of access and offset were made. The transistor figures
 come from the transistors, with the drawn and extracted slice
@@ -482,59 +482,86 @@ is listed in section 11.
 7. Energy
 =========
 
-A read takes 6.90 pJ at tt, the larger of the read of ones and the read
+A read takes 5.51 pJ at tt, the larger of the read of ones and the read
 of zeros, against the 3.0 pJ limit, which the macro misses. The figure is
 the charge into vdd and vpre over the read's cycle, which also holds the
 next access's address change and the precharge of the bitlines that the
-read discharged. The table breaks it down by consumer, from ``make
-energy`` on the design as built.
+read discharged. The table breaks it down by group of nets, from the
+metered read bench of ``make energy`` on the design at commit 041f3da,
+with the drawn and extracted slice.
 
 .. list-table::
    :header-rows: 1
 
-   * - Consumer
+   * - Group of nets
      - Read of zeros (pJ)
      - Read of ones (pJ)
      - Budget (pJ)
-   * - Bitlines from vpre
-     - 0.56
-     - 0.52
+   * - Bitlines and data lines from vpre
+     - 0.57
+     - 0.54
      - 0.25
-   * - Amplifiers, output latches, drivers and q loads
-     - 2.71
-     - 3.69
-     - 0.85
-   * - Control latches, col and row lines, clock, enables
-     - 1.48
-     - 1.52
-     - 0.50
-   * - Delay chain and pre_n driver
-     - 0.75
-     - 0.75
-     - 0.40
-   * - Predecode, decode, wordline
-     - 0.40
+   * - Wordline, decode, predecode, dummy wordline
+     - 0.42
+     - 0.34
      - 0.32
-     - 0.35
-   * - Bias
+   * - Pre_n and clk_n
+     - 0.27
+     - 0.27
+     - 0.26
+   * - Chain stages and their MIMs
+     - 0.34
+     - 0.34
+     - 0.15
+   * - Col and col_n
+     - 0.28
+     - 0.28
+     - 0.30
+   * - Control latches
+     - 0.25
+     - 0.34
+     - 0.18
+   * - Wl_en and the control gates
+     - 0.26
+     - 0.26
+     - 0.20
+   * - Sa_en, amp_en and their inverses in the slices
+     - 0.99
+     - 0.97
+     - 0.27
+   * - Amplifier current over its window
+     - 1.03
+     - 1.14
+     - 0.38
+   * - First-stage restart, vamp, output latch and driver
+     - 0.26
+     - 0.45
+     - 0.12
+   * - Q loads and output drivers
+     - -0.03
+     - 0.46
+     - 0.32
+   * - Bias and any replica level
      - 0.10
      - 0.10
      - 0.10
    * - Total
-     - 6.00
-     - 6.89
-     - 2.60
+     - 4.75
+     - 5.51
+     - 2.85
 
 The breakdown is plotted below.
 
 .. image:: energy_breakdown.png
 
-The amplifiers take the most. Their tails and second stages run about
-40 uA a slice from the clock edge to amp_end, about 2.7 ns at tt, because
-the sense pulse that covers the drawn slice at ff is 1.35 ns long at tt.
-Three attempts to reduce it are recorded in the failures notes. The best
-reached 4.63 pJ on the schematic but cut the sense margin to 0.001 ns at
-sf, so it was not kept.
+The amplifier's current over its window and the enables take the most.
+The amplifier runs about 20 uA a slice from amp_start to amp_end, about
+3.2 ns at tt, because the sense pulse that covers the drawn slice's reads
+of zeros at ff is 1.84 times the decision at tt. sa_en and sa_en_n carry
+about 7 fF of drawn wire a slice each. The bitlines swing to 0.23 V at tt,
+because the wordline closes through the control gate and the decoder.
+Three attempts on the lean read path are recorded in the failures notes,
+and the best is the design as built.
 
 8. Layout
 =========

@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 import argparse
 import csv
-import importlib.util
 import re
 import statistics
 import sys
@@ -19,8 +18,6 @@ import matplotlib.pyplot as plt
 ROOT   = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff/fessa.toml"
 LIMITS = ROOT / "signoff/fessa.limits.toml"
-MACRO  = ROOT / "cells/fessa_macro.spice"
-ENERGY = ROOT / "tools/energy.py"
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 COLORS  = {"tt": "black", "ss": "tab:blue", "ff": "tab:red", "sf": "tab:green", "fs": "tab:orange"}
@@ -30,18 +27,6 @@ HEIGHT_IN = 3.2
 DPI       = 110
 FONT_PT   = 8
 LIMIT_KB  = 100
-
-# Budget of each line of tools/energy.py, from the fessa architecture,
-# section 6. The amplifier line holds both the amplifiers' 0.55 pJ and the
-# output latches' 0.30 pJ, because they share a meter.
-ENERGY_BUDGET_PJ = {
-    "bitlines from vpre":                                 0.25,
-    "amplifiers, output latches, drivers and q loads":    0.85,
-    "control latches, col and row lines, clock, enables": 0.50,
-    "delay chain and pre_n driver":                       0.40,
-    "predecode, decode, wordline":                        0.35,
-    "bias":                                               0.10,
-}
 
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)", re.MULTILINE)
 
@@ -272,72 +257,47 @@ def plot_waves(runs, out):
 # ============================================================================
 # Energy breakdown
 # ============================================================================
-# tools/energy.py meters each block of the macro and integrates every meter
-# over the read bench's windows, q_block_SUPPLY_INSTANCE_READ in coulomb.
-
-def energy_lines():
-    spec = importlib.util.spec_from_file_location("energy", ENERGY)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module.LINES
-
-
-def instance_cells():
-    cells = {}
-    for line in MACRO.read_text().splitlines():
-        words = line.split("$")[0].split()
-        if words and words[0][:1].lower() == "x":
-            cells[words[0].lower()] = words[-1]
-    return cells
-
+# tools/energy.py writes groups.csv into its run folder, one row a group of
+# nets with the read of zeros, the read of ones and the budget in pJ, and a
+# last row with the read bench's own figures.
 
 def plot_energy(runs, out):
     if len(runs) != 1:
         raise PlotError("the energy breakdown takes one run folder")
-    logs = sorted(runs[0].glob("spec/read/*/run.log"))
-    if len(logs) != 1:
-        raise PlotError(f"{runs[0]} holds {len(logs)} read run logs, not one")
-    values = figures(logs[0])
-    cells = instance_cells()
+    path = runs[0] / "groups.csv"
+    if not path.is_file():
+        raise PlotError(f"{path} is missing; run make energy")
+    rows = list(csv.DictReader(path.open()))
+    groups = [row for row in rows if row["group"] != "bench"]
+    bench = [row for row in rows if row["group"] == "bench"]
+    if not groups or len(bench) != 1:
+        raise PlotError(f"{path} holds no groups or no bench row")
+    try:
+        labels = [row["label"] for row in groups]
+        zeros = [float(row["zeros_pj"]) for row in groups]
+        ones = [float(row["ones_pj"]) for row in groups]
+        budget = [float(row["budget_pj"]) for row in groups]
+        totals = (float(bench[0]["zeros_pj"]), float(bench[0]["ones_pj"]))
+    except (KeyError, ValueError) as error:
+        raise PlotError(f"{path} has an unreadable row: {error}") from error
 
-    charge = re.compile(r"q_block_(vdd|vpre)_(\w+?)_(zeros|ones)$")
-    totals = {}
-    for name, value in values.items():
-        match = charge.match(name)
-        if not match:
-            continue
-        supply, instance, read = match.groups()
-        if instance not in cells:
-            raise PlotError(f"meter {name} names {instance}, which cells/fessa_macro.spice does not hold")
-        key = (cells[instance], supply, read)
-        totals[key] = totals.get(key, 0.0) + 1e12 * values[f"volts_{supply}"] * value
-    if not totals:
-        raise PlotError(f"{logs[0]} holds no block meters; run make energy")
-
-    lines = energy_lines()
-    labels = [label for label, _, _ in lines]
-    zeros = [totals.get((cell, supply, "zeros"), 0.0) for _, cell, supply in lines]
-    ones = [totals.get((cell, supply, "ones"), 0.0) for _, cell, supply in lines]
-    budget = [ENERGY_BUDGET_PJ[label] for label in labels]
-    bench = (values.get("energy_zeros_pj"), values.get("energy_ones_pj"))
-
-    figure, axes = new_figure(height=3.4)
+    figure, axes = new_figure(height=3.8)
     axis = axes[0][0]
-    rows = range(len(labels))
+    places = range(len(labels))
     height = 0.27
-    axis.barh([row - height for row in rows], zeros, height, color="tab:blue",
-              label=f"read of zeros, {bench[0]:.2f} pJ in all")
-    axis.barh(list(rows), ones, height, color="tab:orange",
-              label=f"read of ones, {bench[1]:.2f} pJ in all")
-    axis.barh([row + height for row in rows], budget, height, color="white", edgecolor="black",
-              linewidth=0.6, label=f"budget, {sum(budget) + 0.15:.2f} pJ with 0.15 unassigned")
-    axis.set_yticks(list(rows))
-    axis.set_yticklabels([label.replace(", ", ",\n", 1) for label in labels], fontsize=FONT_PT - 1)
+    axis.barh([place - height for place in places], zeros, height, color="tab:blue",
+              label=f"read of zeros, {totals[0]:.2f} pJ in all")
+    axis.barh(list(places), ones, height, color="tab:orange",
+              label=f"read of ones, {totals[1]:.2f} pJ in all")
+    axis.barh([place + height for place in places], budget, height, color="white", edgecolor="black",
+              linewidth=0.6, label=f"budget, {sum(budget):.2f} pJ")
+    axis.set_yticks(list(places))
+    axis.set_yticklabels([label.replace(", ", ",\n", 1) for label in labels], fontsize=FONT_PT - 2)
     axis.invert_yaxis()
     axis.set_xlabel("energy per read at tt (pJ)")
-    axis.set_title("Read energy by consumer")
+    axis.set_title("Read energy by group of nets")
     axis.grid(True, axis="x", linewidth=0.3)
-    axis.legend(loc="lower right", fontsize=FONT_PT - 1)
+    axis.legend(loc="upper right", fontsize=FONT_PT - 1)
     save(figure, out, runs)
 
 
