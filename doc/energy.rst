@@ -374,13 +374,99 @@ under 2 fF a slice.
    * - total
      - 75.70
 
-3.4 Breakdowns not made
------------------------
+3.4 Against the repaired read path and the schematic slice
+----------------------------------------------------------
 
-The breakdown by group of nets of the repaired read path, before any
-resizing, was started with every device of all eight slices metered, on
-a snapshot of commit 48323e0, and did not finish (fessa design failures,
-entries 11.1 to 11.3). Its breakdown by block is in section 2. The
-breakdowns on the schematic slice were started in this form too and did
-not finish in the time of the work. The extracted slice's breakdown is
-the one that the read energy row judges.
+The table gives the read of ones, the larger read, by group of nets for
+the repaired read path at commit 48323e0 with its drawn slice, and for the
+lean read path at commit 041f3da with the schematic slice and with the
+drawn slice. All three come from the one-slice form of ``tools/energy.py``
+described in section 3.1, run at the end of the work, so the repaired read
+path's breakdown by group was not made before the resizing, as the plan
+asked. Their logs are in ``build/work/energy/head/build/work/energy/extracted``,
+``build/work/energy/schematic`` and ``build/work/energy/extracted_sparse``,
+and each adds up to its metered bench within 0.001 pJ. The first form,
+with every slice metered, did not finish (fessa design failures, entries
+11.1 to 11.3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group of nets
+     - Repaired, drawn (pJ)
+     - Lean, schematic (pJ)
+     - Lean, drawn (pJ)
+     - Budget (pJ)
+   * - bitlines and data lines from vpre
+     - 0.517
+     - 0.475
+     - 0.541
+     - 0.25
+   * - wordline, decode, predecode, dummy wordline
+     - 0.317
+     - 0.339
+     - 0.339
+     - 0.32
+   * - pre_n and clk_n
+     - 0.312
+     - 0.203
+     - 0.274
+     - 0.26
+   * - chain stages and their MIMs
+     - 0.436
+     - 0.338
+     - 0.337
+     - 0.15
+   * - col and col_n
+     - 0.281
+     - 0.161
+     - 0.281
+     - 0.30
+   * - control latches
+     - 0.338
+     - 0.347
+     - 0.342
+     - 0.18
+   * - wl_en and the control gates
+     - 0.270
+     - 0.265
+     - 0.265
+     - 0.20
+   * - sa_en, amp_en and their inverses in the slices
+     - 1.250
+     - 0.449
+     - 0.972
+     - 0.27
+   * - amplifier current over its window
+     - 2.117
+     - 1.081
+     - 1.144
+     - 0.38
+   * - first-stage restart, vamp, output latch and driver
+     - 0.503
+     - 0.219
+     - 0.452
+     - 0.12
+   * - q loads and output drivers
+     - 0.460
+     - 0.392
+     - 0.460
+     - 0.32
+   * - bias and any replica level
+     - 0.099
+     - 0.099
+     - 0.099
+     - 0.10
+   * - sum, energy_ones_pj of the metered bench
+     - 6.898
+     - 4.367
+     - 5.505
+     - 2.85
+
+The lean read path saves 1.39 pJ of the repaired read path's read of ones.
+The amplifier's current falls by 0.97 pJ, because the second stage runs
+far less current, although the window is longer, and the enables by
+0.28 pJ, because their gates are smaller. The drawn slice adds 1.14 pJ to
+the schematic's 4.37 pJ. Of that, 0.52 pJ is on the enables, whose wire
+outweighs their gates, 0.12 pJ on col and col_n, 0.23 pJ in the restart
+group and 0.07 pJ on the q loads.
