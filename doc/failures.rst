@@ -360,10 +360,11 @@ amplifier deck with its bias, outside the committed benches.
    was low, so each read restarted them upward through the strong PMOS.
    On the drawn slice the mirror node at ff must then climb from 0.69 V to
    about 1.2 V, and at the end of every read the sixteen held nodes of the
-   eight slices return about 100 fC to the 1 pF decoupling of vbias. The
-   tail current and the tail-copy pulse then changed from read to read. In
-   the read bench at tt the first read after reset and the read after the
-   idle cycles kept sa_en high until clk fell, sa_en fell 0.30 ns after
+   eight slices return, by estimate from their capacitance and swing,
+   about 100 fC to the 1 pF decoupling of vbias. vbias was not probed, but
+   the tail-copy pulse then changed from read to read, as such a step on
+   vbias would make it. In the read bench at tt the first read after reset
+   and the read after the idle cycles kept sa_en high until clk fell, sa_en fell 0.30 ns after
    amp_en, and the read after idle took 3.50 ns. The switches were
    removed.
 
