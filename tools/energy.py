@@ -197,9 +197,9 @@ def build(project, extracted):
     # macro, a meter for each block and supply, written once the far slice is renamed
     macro_include = next(line for line in harness if line.startswith(".include"))
     macro_path = harness_path.parent / macro_include.split()[1]
-    macro_cell, macro_ports = ports(lines_of(macro_path))
+    macro_cell, _ = ports(lines_of(macro_path))
     macro_line = next(line for line in harness if line[:1].lower() == "x" and instance(line)[2] == macro_cell)
-    macro, pins, _ = instance(macro_line)
+    macro = instance(macro_line)[0]
     macro_lines, blocks = metered(lines_of(macro_path), SUPPLIES, macro_path.parent)
 
     # synthesised logic, a meter for each kit cell
@@ -369,9 +369,10 @@ def report(values, meters, table):
 
     # control logic by kit cell
     logic = logic_groups(meters["cells"])
-    for name, _, _, _ in meters["cells"]:
-        add(logic[name], energy(f"cell_{name}"))
-    inside = total([energy(f"cell_{name}") for name, _, _, _ in meters["cells"]])
+    cell_energy = {name: energy(f"cell_{name}") for name, _, _, _ in meters["cells"]}
+    for name, figures in cell_energy.items():
+        add(logic[name], figures)
+    inside = total(list(cell_energy.values()))
     add("gates", minus(blocks[meters["logic"], "vdd"], inside))
 
     # chain by charged net
@@ -421,7 +422,7 @@ def report(values, meters, table):
             row(net, nets[net])
 
     print("\nControl logic by kit cell and output net")
-    cells = {(name, cell.replace(KIT, ""), nodes[-1]): energy(f"cell_{name}") for name, cell, _, nodes in meters["cells"]}
+    cells = {(name, cell.replace(KIT, ""), nodes[-1]): cell_energy[name] for name, cell, _, nodes in meters["cells"]}
     for key in sorted(cells, key=lambda key: -cells[key][0]):
         row(" ".join(key) + f" ({logic[key[0]]})", cells[key])
 
