@@ -26,8 +26,8 @@ the decision point at balance, and sense enable opens the output latch.
 The wordline closes as soon as the split has passed the amplifier's need,
 and every tail is cut between reads.
 
-The macro's main figures are given below at the worst corner, each from
-the runs named in section 5.
+The macro's main figures are given below at the worst corner, from
+``make check`` at commit 041f3da.
 
 .. list-table::
    :header-rows: 1
@@ -37,23 +37,34 @@ the runs named in section 5.
      - Worst corner
      - Limit
    * - Read access, clock edge to valid q
-     - 3.14 ns (ss)
+     - 3.29 ns (ss)
      - 4.0 ns
    * - Write, wordline rise to cell flip
-     - 0.227 ns (fs)
+     - 0.224 ns (fs)
      - 1.5 ns
    * - Amplifier offset sigma, untrimmed
-     - 5.25 mV (sf)
+     - 3.49 mV (sf)
      - 8 mV
    * - Split on dl and dlb at sense enable
-     - 533 mV (fs)
+     - 539 mV (fs)
      - 60 mV
    * - Read energy at tt
-     - 6.90 pJ
+     - 5.51 pJ
      - 3.0 pJ, missed
    * - Checkerboard pattern at 100 MHz
      - 320 of 320 bits at every corner
      - 320 bits
+
+The read access figure holds under the read bench's conditions. The bench
+times four reads of the far row at the five corners of section 5.1: the
+first read after reset, which reads ones, two reads that follow a read of
+another row and column, and a read after idle cycles. It simulates the
+control logic as the kit's plain cell netlists, which carry no junction
+areas and no cell parasitics. The first read after power-up, a read right
+after a write of the opposite data to a word on the same columns, and ss
+at 85 C are slower, and the figure does not cover them. The control cells
+extracted from their layout lengthen every read. No project run times any
+of these cases.
 
 2. Block diagram
 ================
@@ -101,7 +112,8 @@ of clk, through latches that are open while clk is low.
    * - rst_n
      - in
      - Asynchronous reset. Low clears the control latches, every enable
-       and q, and leaves the stored words.
+       and q, and leaves the stored words. After power-up it must stay
+       low for 1 us once vdd and vpre are at their levels (section 4.3).
    * - cs, we
      - in
      - cs high selects an access, we high makes it a write.
@@ -192,16 +204,39 @@ follow wl_pulse, so the wordline stays open for the whole pulse while the
 write driver pulls one data line to ground through the mux. The amplifier
 and its latch do not run, and q keeps the last word read.
 
-4.3 Idle and reset
-------------------
+4.3 Idle, reset and power-up
+----------------------------
 
 With cs low wl_en stays low, so the dummy wordline does not fire and the
 stages after it stay reset. amp_start, wl_pulse and pre_n follow clk, but
-no wordline opens and no tail starts. With the clock stopped low the supply current is mostly the
-bias's reference current. rst_n gates wl_en, wd_en, amp_en and sa_en directly, so a
-reset during an access closes the wordline at once. The address latches
-clear only once wl_en is low, so that no other row opens while they
-clear, and the output latch clears q.
+no wordline opens and no tail starts. With the clock stopped low the
+supply current is mostly the bias's reference current. rst_n gates wl_en,
+wd_en, amp_en and sa_en directly, so a reset during an access closes the
+wordline at once. The address latches clear only once wl_en is low, so
+that no other row opens while they clear, and the output latch clears q.
+
+At power-up vbias charges through the bias resistor, about 195 kohm, into
+its 1 pF MIM and the gates of the amplifiers' tail units. Until it settles
+the tails run short of their current, and a read can return wrong data.
+After vdd and vpre reach their levels, rst_n must therefore stay low for
+1 us, and no access may start before it rises. The clock may run during
+the wait. The power-up record of the records document (section 3) ramps
+vdd in 20 ns under a held vpre, holds rst_n low for 1.006 us after the
+ramp with the clock running, and then writes and reads back four words.
+The table gives its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1.80 V, 27 C
+     - ss, 1.62 V, -40 C
+   * - vbias within 1 % of its level, after the ramp (ns)
+     - 166
+     - 220
+   * - Bits read back right after the wait, of 32
+     - 32
+     - 32
 
 5. Electrical characteristics
 =============================
@@ -247,17 +282,17 @@ edges, clk by a clkbuf_4, and each q loaded by a buf_2 input and 10 fF.
      - 85
      - typical
 
-The figures of sections 5, 6, 8 and 9 are still those of the repaired
-read path, the design before the lean read path of section 4.1, and have
-not been taken again. The lean read path's figures are in the README's
-results, from ``make check`` at commit 041f3da, and in sections 4.1, 7
-and 11. Unless a figure names another run, the figures of sections 5, 6,
-8 and 9 come from the clean-clone run of ``.ci/run`` at commit cf8daf8, whose transistor figures
-equal those of the earlier runs at 52fa94a, a606f27 and 87f9565, from
-which the plots of access and offset were made. The transistor figures
-come from the transistors, with the drawn and extracted slice
-(capacitance only) in the schematic array and every other block as its
-schematic.
+The figures of sections 5.2 to 5.4, 6, 8 and 9 are still those of the
+repaired read path, the design before the lean read path of section 4.1,
+and have not been taken again. The lean read path's figures are in the
+README's results, from ``make check`` at commit 041f3da, and in sections
+1, 4.1, 5.5, 7 and 11. Unless a figure names another run, the figures of
+sections 5.2 to 5.4, 6, 8 and 9 come from the clean-clone run of
+``.ci/run`` at commit cf8daf8, whose transistor figures equal those of the
+earlier runs at 52fa94a, a606f27 and 87f9565, from which the plots of
+access and offset were made. The transistor figures come from the
+transistors, with the drawn and extracted slice (capacitance only) in the
+schematic array and every other block as its schematic.
 
 5.2 Read and write
 ------------------
@@ -419,10 +454,10 @@ The histogram of the 30 offset samples at tt is plotted below.
 5.5 Supply current
 ------------------
 
-With the clock stopped low, the supply current at tt is 5.95 uA, against
+With the clock stopped low, the supply current at tt is 5.73 uA, against
 a limit of 10 uA, and most of it is the bias's reference current of about
-5 uA. A read takes 6.90 pJ at
-tt, which section 7 breaks down.
+5 uA. A read takes 5.51 pJ at tt, which section 7 breaks down. Both
+figures come from ``make check`` at commit 041f3da.
 
 6. Offset budget
 ================
@@ -697,7 +732,11 @@ stated here.
   on the lean read path are recorded, and the figure stays pending with
   its best value.
 - The stretch read access of 3 ns is missed at ss (3.29 ns). Stretch rows
-  gate nothing. The stretch offset sigma of 4 mV is met (3.49 mV at sf).
+  gate nothing.
+- The stretch offset sigma of 4 mV is met in the offset bench alone
+  (3.49 mV at sf). That bench's sigma, 3.04 mV at tt, lies about a third
+  below the 4.61 mV that the offset equation gives at tt, for a cause not
+  traced, so the stretch is not claimed for the macro.
 - The amplifier carries a dynamic offset toward ones of between 20 and
   40 mV at tt (the model bench's resolve table), because its output latch
   trips above the second stage's balance level. The DC offset rows do

@@ -250,3 +250,25 @@ each case and what covers it in the built design.
      - medium
      - Faults aim only at short benches, and each job's time is recorded.
      - the runtime document, from a clean-clone run
+
+5. Review of the datasheet
+==========================
+
+The table lists a gap found in the datasheet and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - No document gave the wait after power-up, while vbias settles in
+       220 ns at ss.
+     - medium
+     - rst_n stays low for 1 us after the supplies are up, in the
+       datasheet and the README.
+     - the power-up record at tt and ss

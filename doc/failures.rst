@@ -456,6 +456,12 @@ amplifier deck with its bias, outside the committed benches.
    a real bitline floats and keeps its split. The split again follows
    wl_pulse.
 
+5.7 Half supply taken before the ramp
+   The power-up deck with the fast ramp first counted 16 of 32 bits wrong
+   at tt, although every q held the written word. It took half supply
+   from v(vdd) at time zero, which is 0 V before the ramp. Half supply now
+   comes from the corner's supply parameter.
+
 6. Offset tool
 ==============
 

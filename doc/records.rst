@@ -12,18 +12,21 @@ fessa records
 fessa is a 32-word by 8-bit SRAM macro on SKY130, simulated here as a
 whole at transistor level, with the control logic as kit cells and every
 analog block as kit devices. The two records below cover a reset that
-arrives during a write and the power-up of vdd under a held vpre rail.
-They run outside CI because each takes several minutes a corner and judges
-a case that the sign-off rows do not.
+arrives during a write and the power-up of the macro, with the wait that
+rst_n must hold before the first access. They run outside CI because each
+takes several minutes a corner and judges a case that the sign-off rows
+do not.
 
 ``tools/records.py`` types out both decks, ``benches/reset_write.sp`` and
 ``benches/power_up.sp``, around the supplies, drivers and loads of
 ``benches/harness.inc``. ``benches/records.toml`` runs them through
 ``signoff sim`` with the locked corners, and ``make reset-write`` and
-``make power-up`` run each at tt and ss. Every figure below comes from a
+``make power-up`` run each at tt and ss. The reset figures come from a
 run on schematic netlists, made before ``benches/records.toml`` gave the
-drawn slice its layout key, and the command above each table made it.
-The same commands now simulate the extracted slice.
+drawn slice its layout key, and the same commands now simulate the
+extracted slice. The power-up figures come from the extracted slice in
+the schematic array, with the circuits of commit 041f3da. The command
+above each table made it.
 
 2. Reset during a write
 =======================
@@ -125,19 +128,31 @@ is met by 0.26 ns or more at the three corners.
 ------------
 
 vpre stands at 1.2 V behind its 5 ohm from the start, and vdd and the
-bench supply ramp from 0 V to the corner supply in 10 us. clk, rst_n and
-every other input are held low, and the run holds the supply for 2 us
-after the ramp. The deck has no mismatch, so a 1 fF capacitor from one
-node of each cell to vdd sets the cell into the inverse checkerboard,
-where it would otherwise stay at mid-rail and conduct through both
-inverters. Currents are taken with Gear integration, because with the
-trapezoidal rule the supply currents alternated from step to step after
-each edge and showed a false reverse current of 0.28 uA at ss.
+bench supply ramp from 0 V to the corner supply in 20 ns. clk runs at
+100 MHz from 20 ns after the ramp, and rst_n stays low until 1026 ns, in
+the clock's low phase, 1.006 us after the ramp. Every other input is held
+low during the wait. Words 31, 30, 0 and 1 are then written with 0x96,
+0x69, 0x69 and 0x96 and read back in the same order, and each q is sampled
+just before the next rising edge. The deck has no mismatch, so a 1 fF
+capacitor from one node of each cell to vdd sets the cell into the
+inverse checkerboard, where it would otherwise stay at mid-rail and
+conduct through both inverters. Currents are taken with Gear integration,
+because with the trapezoidal rule the supply currents alternated from step
+to step after each edge and showed a false reverse current of 0.28 uA
+at ss.
+
+vbias is measured against its level at the end of the wait. The currents
+are taken from the start to the first clock edge. During the ramp the
+macro's charging current is far larger than any path from vpre into the
+vdd rail could carry, so the least current into vdd judges such a path
+only at the operating point with vdd at 0 V and in the 20 ns after the
+ramp. No slow ramp is run.
 
 3.2 Results
 -----------
 
-The results at tt and ss were made by the commands below.
+The results at tt and ss were made by the commands below, each in about
+8 minutes of wall time.
 
 .. code-block:: sh
 
@@ -154,27 +169,36 @@ into the vdd rail, and the deck counts one beyond 10 nA.
    * - Figure
      - tt, 1.80 V, 27 C
      - ss, 1.62 V, -40 C
+   * - rst_n low after the ramp (ns)
+     - 1006
+     - 1006
+   * - Bits read back right, of 32
+     - 32
+     - 32
+   * - vbias at the end of the wait (mV)
+     - 728.8
+     - 759.0
+   * - vbias within 1 % of that level, after the ramp (ns)
+     - 166
+     - 220
    * - Peak current out of vpre (uA)
-     - 0.40
-     - 4.48
+     - 42.1
+     - 142
    * - vdd at that peak (V)
-     - 0.64
-     - 0.87
+     - 1.26
+     - 1.46
    * - Peak current into vdd (uA)
-     - 5.79
-     - 13.4
+     - 1200
+     - 1842
    * - vdd at that peak (V)
-     - 1.80
-     - 0.86
+     - 1.07
+     - 1.32
    * - Least current into vdd (nA)
      - -0.009
      - 0.000
    * - vpre current into the vdd rail
      - none
      - none
-   * - vdd current 2 us after the ramp (uA)
-     - 5.52
-     - 4.13
-   * - vpre current 2 us after the ramp (uA)
-     - 0.0006
-     - 0.0008
+
+At ss, the slower of the two corners, the 1 us wait is about 4.5 times
+the time that vbias takes to settle.

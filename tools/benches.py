@@ -46,9 +46,13 @@ def checkerboard(address):
 class Stimulus:
     """Accesses one a cycle, typed out as PWL sources behind the bench drivers."""
 
-    def __init__(self, clock_stop_ns=0.0):
+    def __init__(self, clock_stop_ns=0.0, first_edge_ns=FIRST_EDGE_NS):
         self.accesses = []
         self.clock_stop_ns = clock_stop_ns
+        self.first_edge_ns = first_edge_ns
+
+    def edge(self, cycle):
+        return self.first_edge_ns + PERIOD_NS * cycle
 
     def write(self, address, data):
         self.accesses.append(("write", address, data))
@@ -62,7 +66,7 @@ class Stimulus:
 
     @property
     def end_ns(self):
-        return edge(len(self.accesses))
+        return self.edge(len(self.accesses))
 
     def levels(self):
         """Each pin's level in each cycle; a read leaves d as it was."""
@@ -85,17 +89,17 @@ class Stimulus:
         if self.clock_stop_ns:
             points = ["0", "0"]
             for cycle in range(len(self.accesses)):
-                rise, fall = edge(cycle), edge(cycle) + PERIOD_NS / 2
+                rise, fall = self.edge(cycle), self.edge(cycle) + PERIOD_NS / 2
                 points += [f"{rise:g}n", "0", f"{rise + EDGE_NS:g}n", "{vdd}", f"{fall:g}n", "{vdd}", f"{fall + EDGE_NS:g}n", "0"]
             lines.append(f"Vclk clk_in 0 PWL({' '.join(points)})")
         else:
-            lines.append(f"Vclk clk_in 0 PULSE(0 {{vdd}} {FIRST_EDGE_NS:g}n {EDGE_NS:g}n {EDGE_NS:g}n "
+            lines.append(f"Vclk clk_in 0 PULSE(0 {{vdd}} {self.first_edge_ns:g}n {EDGE_NS:g}n {EDGE_NS:g}n "
                          f"{PERIOD_NS / 2 - EDGE_NS:g}n {PERIOD_NS:g}n)")
         for pin, values in self.levels().items():
             points, level = ["0", "0"], 0
             for cycle, value in enumerate(values):
                 if value != level:
-                    start = edge(cycle) - SETUP_NS
+                    start = self.edge(cycle) - SETUP_NS
                     points += [f"{start:g}n", "{vdd}" if level else "0", f"{start + EDGE_NS:g}n", "{vdd}" if value else "0"]
                     level = value
             lines.append(f"V{pin} {pin}_in 0 PWL({' '.join(points)})")

@@ -5,7 +5,7 @@
 import sys
 from pathlib import Path
 
-from benches import BANNER, BITS, EDGE_NS, RESET_END_NS, SAMPLE_NS, WORDS, Stimulus, checkerboard, edge
+from benches import BANNER, BITS, EDGE_NS, PERIOD_NS, RESET_END_NS, SAMPLE_NS, WORDS, Stimulus, checkerboard, edge
 
 # ============================================================================
 # Reset during a write
@@ -35,9 +35,20 @@ CELL_SAMPLE_NS   = 9.5
 # Power-up
 # ============================================================================
 
-RAMP_US = 10.0
-HOLD_US = 2.0
-STEP_NS = 5.0
+RAMP_NS        = 20.0
+CLOCK_DELAY_NS = 20.0
+WAIT_NS        = 1000.0
+
+# Words written and read back once rst_n is released
+POWER_UP_DATA = {
+    31: 0x96,
+    30: 0x69,
+    0:  0x69,
+    1:  0x96,
+}
+
+# vbias counts as settled within this share of its level at the end of the wait
+SETTLED = 0.01
 
 # Current out of the vdd pin beyond this counts as vpre current into the rail
 REVERSE_LIMIT_UA = 0.01
@@ -208,17 +219,36 @@ def reset_write():
 # ============================================================================
 
 def power_up():
-    end_us = RAMP_US + HOLD_US
-    lines = header("fessa power-up", "power_up.sp  vdd ramp under a held vpre rail")
+    supplies_up = RAMP_NS
+    wait_end = supplies_up + WAIT_NS
+    first_edge = supplies_up + CLOCK_DELAY_NS
+
+    # idle cycles under reset, then the writes and reads
+    stimulus = Stimulus(first_edge_ns=first_edge)
+    while stimulus.edge(len(stimulus.accesses)) - PERIOD_NS / 2 < wait_end:
+        stimulus.idle()
+    release = stimulus.edge(len(stimulus.accesses)) - PERIOD_NS / 2 + 1
+    for address, data in POWER_UP_DATA.items():
+        stimulus.write(address, data)
+    first_read = len(stimulus.accesses)
+    for address in POWER_UP_DATA:
+        stimulus.read(address)
+
+    sources = stimulus.sources()
+    assert sources[0].startswith("Vrst_n ")
+    sources[0] = f"Vrst_n rst_n_in 0 PWL(0 0 {release:g}n 0 {release + EDGE_NS:g}n {{vdd}})"
+
+    lines = header("fessa power-up", "power_up.sp  fast vdd ramp, reset wait, first accesses")
     lines += [
-        f"* vdd and the bench supply ramp from 0 to the corner supply in {RAMP_US:g} us",
-        "* while vpre holds 1.2 V behind its 5 ohm, with clk and rst_n low.",
+        f"* vdd and the bench supply ramp from 0 to the corner supply in {RAMP_NS:g} ns",
+        "* while vpre holds 1.2 V behind its 5 ohm. clk runs from",
+        f"* {CLOCK_DELAY_NS:g} ns after the ramp, and rst_n stays low for {WAIT_NS:g} ns after it,",
+        f"* until {release:g} ns in the clock's low phase. Four words are then written and read.",
         "",
         ".include harness.inc",
         "",
-        "* inputs held low",
-        *[f"V{pin} {pin}_in 0 0" for pin in ["clk", "rst_n", "cs", "we", *[f"a{bit}" for bit in range(5)],
-                                              *[f"d{bit}" for bit in range(BITS)]]],
+        "* stimulus",
+        *sources,
         "",
         "* cell tilt",
         "* Each cell is symmetric and the deck has no mismatch, so it would stay",
@@ -233,31 +263,30 @@ def power_up():
     lines += ["",
               "* Gear integration, because the trapezoidal rule makes the supply currents",
               "* alternate from step to step after each edge and shows false reverse current.",
-              ".options method=gear",
+              ".options method=gear klu",
               "", ".csparam supply={vdd}", ""]
 
     lines += [".control", "set num_threads=1",
               "set top = $&supply",
-              f"alter @Vdd[pwl] = [ 0 0 {RAMP_US:g}u $top ]",
-              f"alter @Vbench[pwl] = [ 0 0 {RAMP_US:g}u $top ]",
-              "save v(vdd) v(vpre) i(Vdd) i(Vpre)",
-              f"tran {STEP_NS:g}n {end_us:g}u 0 {STEP_NS:g}n", "",
-              "* currents, positive out of vpre and into vdd",
+              f"alter @Vdd[pwl] = [ 0 0 {RAMP_NS:g}n $top ]",
+              f"alter @Vbench[pwl] = [ 0 0 {RAMP_NS:g}n $top ]",
+              "save v(vdd) v(vpre) i(Vdd) i(Vpre) v(xmacro.vbias) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
+              f"tran 0.2n {stimulus.end_ns:g}n", "let half = $&supply / 2", "",
+              "* currents until the clock starts, positive out of vpre and into vdd",
               "let vpre_out = -i(Vpre)",
               "let vdd_in = -i(Vdd)",
-              "let vpre_peak_ua = 1e6 * vecmax(vpre_out)",
-              "let vdd_peak_ua = 1e6 * vecmax(vdd_in)",
-              "let vdd_least_ua = 1e6 * vecmin(vdd_in)",
-              f"let reverse_flow = vdd_least_ua lt -{REVERSE_LIMIT_UA:g}",
-              f"meas tran vpre_final find vpre_out at={end_us:g}u",
-              f"meas tran vdd_final find vdd_in at={end_us:g}u",
-              "let vpre_final_ua = 1e6 * vpre_final",
-              "let vdd_final_ua = 1e6 * vdd_final", "",
+              f"meas tran vpre_peak max vpre_out from=0 to={first_edge:g}n",
+              f"meas tran vdd_peak max vdd_in from=0 to={first_edge:g}n",
+              f"meas tran vdd_least min vdd_in from=0 to={first_edge:g}n",
+              "let vpre_peak_ua = 1e6 * vpre_peak",
+              "let vdd_peak_ua = 1e6 * vdd_peak",
+              "let vdd_least_ua = 1e6 * vdd_least",
+              f"let reverse_flow = vdd_least_ua lt -{REVERSE_LIMIT_UA:g}", "",
               "* supply at each peak",
               "let index = 0",
               "let vpre_index = 0",
               "let vdd_index = 0",
-              "while index < length(vdd_in)",
+              f"while time[index] < {first_edge:g}e-9",
               "  if vpre_out[index] > vpre_out[vpre_index]",
               "    let vpre_index = index",
               "  end",
@@ -268,15 +297,41 @@ def power_up():
               "end",
               "let vpre_peak_at_v = v(vdd)[vpre_index]",
               "let vdd_peak_at_v = v(vdd)[vdd_index]", "",
+              "* vbias against its level at the end of the wait",
+              f"meas tran vbias_level find v(xmacro.vbias) at={wait_end:g}n",
+              f"let vbias_settled = {1 - SETTLED:g} * vbias_level",
+              "meas tran t_vbias when v(xmacro.vbias)=$&vbias_settled rise=1",
+              f"let vbias_settle_ns = 1e9 * t_vbias - {supplies_up:g}",
+              "let vbias_level_mv = 1e3 * vbias_level", "",
+              "* words read back",
+              "let correct = 0"]
+
+    # q sampled just before the next rising edge
+    for offset, (address, data) in enumerate(POWER_UP_DATA.items()):
+        cycle = first_read + offset
+        for bit in range(BITS):
+            name = f"q{address}_{bit}"
+            relation = "gt" if (data >> bit) & 1 else "lt"
+            lines.append(f"meas tran {name} find v(q{bit}) at={stimulus.edge(cycle) + SAMPLE_NS:g}n")
+            lines.append(f"let correct = correct + ({name} {relation} half)")
+
+    lines += ["",
               "* figures",
+              f"let read_bits = {len(POWER_UP_DATA) * BITS}",
+              "let failed_bits = read_bits - correct",
+              f"let wait_ns = {release - supplies_up:g}",
+              'echo "wait_ns = $&wait_ns"',
+              'echo "read_bits = $&read_bits"',
+              'echo "correct_bits = $&correct"',
+              'echo "failed_bits = $&failed_bits"',
+              'echo "vbias_level_mv = $&vbias_level_mv"',
+              'echo "vbias_settle_ns = $&vbias_settle_ns"',
               'echo "vpre_peak_ua = $&vpre_peak_ua"',
               'echo "vpre_peak_at_v = $&vpre_peak_at_v"',
               'echo "vdd_peak_ua = $&vdd_peak_ua"',
               'echo "vdd_peak_at_v = $&vdd_peak_at_v"',
               'echo "vdd_least_ua = $&vdd_least_ua"',
               'echo "reverse_flow = $&reverse_flow"',
-              'echo "vpre_final_ua = $&vpre_final_ua"',
-              'echo "vdd_final_ua = $&vdd_final_ua"',
               ".endc", "", ".end", ""]
     return "\n".join(lines)
 
