@@ -156,3 +156,27 @@ about 2.1 GB, and eight of them run at
 once, so a run that adds macro decks of its own beside CI can reach the
 machine's 24 GB. A ``make check`` beside four metered read benches lost
 one of those benches to the kernel's memory limit.
+
+5. Latest clean-clone run
+=========================
+
+The clean-clone run of ``.ci/run`` at commit 85a4256, with the circuits
+of the lean read path and nothing else running, took 1363 s of wall time
+and 7713 s of CPU (7584 s user and 130 s system) on this machine's eight
+cores with an empty HOME. Its largest process held 2.25 GB. The table
+gives its jobs, the tests from pytest and the rest from ``report.json``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Job
+     - Wall (s)
+   * - tests of the offset tool, the model bench and the energy tool
+     - 67
+   * - ``signoff run signoff/fessa.toml``, every bench at its corners
+     - 1206
+   * - its three planted faults
+     - 15
+   * - ``signoff run signoff/slice.toml``, DRC, LVS, extraction, offset at
+       five corners and its planted fault
+     - 71
