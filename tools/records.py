@@ -242,8 +242,8 @@ def power_up():
     lines += [
         f"* vdd and the bench supply ramp from 0 to the corner supply in {RAMP_NS:g} ns",
         "* while vpre holds 1.2 V behind its 5 ohm. clk runs from",
-        f"* {CLOCK_DELAY_NS:g} ns after the ramp, and rst_n stays low for {WAIT_NS:g} ns after it,",
-        f"* until {release:g} ns in the clock's low phase. Four words are then written and read.",
+        f"* {CLOCK_DELAY_NS:g} ns after the ramp, and rst_n stays low for at least {WAIT_NS:g} ns after it,",
+        f"* until {release:g} ns, in the clock's low phase. Four words are then written and read.",
         "",
         ".include harness.inc",
         "",
